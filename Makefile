@@ -7,7 +7,7 @@ CELLS := bootstrap
 GDS := $(CELLS:%=build/gds/%.gds)
 CONFIG := signoff/mdac.toml
 
-.PHONY: all install gds netlists test signoff picture clean
+.PHONY: all install gds netlists test signoff picture study clean
 
 all: signoff
 
@@ -40,6 +40,11 @@ signoff: gds
 picture: gds
 	@mkdir -p build/picture
 	$(foreach cell,$(CELLS),klayout -zz -r doc/picture.py -rd gds=build/gds/$(cell).gds -rd png=doc/$(cell).png &&) true
+
+# estimator study against the paper's Fig. 4, outside CI
+JOBS ?= 2
+study: install
+	$(PY) -m north_shuffle.model.study --runs 20 --first-log2 14 --max-log2 28 --jobs $(JOBS) --out doc/estimator_study.txt
 
 clean:
 	rm -rf build

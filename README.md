@@ -2,7 +2,7 @@
 
 A Python library of analog layout primitives for sky130A at reduced supply (1.1 to 1.5 V, -40 to 125 C), and with it a fully differential 3-bit MDAC stage for a pipelined ADC whose capacitor mismatch is calibrated in the background by shuffling four unit capacitors per side. The plan and the specification are in the architecture document the project started from; `doc/` holds our design notes, the datasheets and our table of the design review.
 
-So far one cell is built: `bootstrap`, the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). Its DRC, LVS, extraction and bench rows pass in the sign-off run; everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
+So far one cell is built: `bootstrap`, the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). Its DRC, LVS, extraction and bench rows pass in the sign-off run. The calibration model is written too: Table 1 of the calibration paper, its equations (2) to (6) and the estimator study (`doc/calibration.rst`). Everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind, from the project's root:
 | `make` | installs the Python packages into `.venv`, builds every GDS into `build/gds/`, and runs `signoff run signoff/mdac.toml` |
 | `make test` | installs the Python packages into `.venv` and runs the tests |
 
-Other targets: `make gds` (layouts only), `make netlists` (the extracted netlists that signoff simulates, in `build/extracted/`), `make signoff`, `make picture` (the layout pictures in `doc/`), `make clean`. CI runs `.ci/run`, which is `make test`, then `make signoff`, then prints `signoff/pending`.
+Other targets: `make gds` (layouts only), `make netlists` (the extracted netlists that signoff simulates, in `build/extracted/`), `make signoff`, `make picture` (the layout pictures in `doc/`), `make study` (the estimator study, 18 minutes with `JOBS=7`, written to `doc/estimator_study.txt`), `make clean`. CI runs `.ci/run`, which is `make test`, then `make signoff`, then prints `signoff/pending`.
 
 ## Tools it needs
 
@@ -32,9 +32,10 @@ The Python packages are those of `pyproject.toml`: gdstk, klayout, numpy and pyt
 | path | contents |
 | --- | --- |
 | `north_shuffle/layout/` | rule table, fingered MOS devices, MIM unit, guard rings and the isolated p-well |
+| `north_shuffle/model/` | Table 1, equations (2) to (6), the estimator and its study |
 | `cells/` | one generator for each cell; `make` writes `build/gds/CELL.gds` |
 | `netlist/` | SPICE schematics, written apart from the layout |
 | `benches/` | ngspice decks that signoff runs |
 | `signoff/` | `mdac.toml`, the locked limits and `pending` |
-| `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/fixtures/` files from elsewhere |
-| `doc/` | design notes, design review table, layout pictures |
+| `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` the planted faults |
+| `doc/` | design notes, calibration model notes and study report, design review table, layout pictures |
