@@ -103,13 +103,13 @@ independent of each other and of the code. Equation (6) divides that out,
 with E{gamma_i Vres} in place of E{gamma_i G E}. ``Estimator`` keeps the
 three sums of (6) for each Delta, so it can be fed in pieces.
 
-Two small cases were worked by hand and are tests:
+Two small cases have closed forms, and the tests compare the model with them:
 
 .. list-table:: Hand calculations of equation (6)
    :header-rows: 1
 
    * - case
-     - by hand
+     - hand calculation
      - model
    * - eps (5, 5, -5, -5) %, code (1, 0, 0), G E = 0, all eight states
      - Delta1~ = 0.2 exactly, Delta2~ = Delta3~ = 0

@@ -49,7 +49,7 @@ def test_run_is_fixed_by_its_seed():
     assert not np.array_equal(first, other)
 
 
-def test_spread_law_by_hand():
+def test_spread_law_hand_calculation():
     # E{g^2 V^2} = 0.25, E{g^2} = 1, E{g V} = -0.5 over 100 samples; at N = 4: 4 x 0.25 / 0.5 = 2 VREF
     sums = np.array([[25.0, 25.0, 25.0], [100.0, 100.0, 100.0], [-50.0, -50.0, -50.0]])
     assert study.law_sigma(sums, 100, 4) == pytest.approx([2 / study.LSB] * 3)

@@ -86,7 +86,7 @@ def test_identity_catches_an_exchanged_entry(monkeypatch):
 # Equations (2) to (5)
 
 
-def test_deltas_and_gammas_by_hand():
+def test_deltas_and_gammas_hand_calculation():
     assert deltas([0.4, 0.3, -0.2, -0.5]) == pytest.approx([1.4, 0.1, 0.3])
     assert gammas([1, 0, -1]).tolist() == [[0, 2, 2, 2]]
     assert gammas([[-1, 1, 1]]).tolist() == [[1, -3, -3, -1]]
@@ -98,7 +98,7 @@ def test_epsilons_from_capacitances():
     assert abs(eps.sum()) < 1e-15
 
 
-def test_residue_from_equation_one_by_hand():
+def test_residue_from_equation_one_hand_calculation():
     # C1..C4 = 1.1, 0.9, 1.0, 1.0 (eps 0.1, -0.1, 0, 0); P (-1, -1, -1): Ca C3, Cb C2, Cc C4, Cf C1
     # VIN = 0.55 VREF, code (1, 1, 0): Vres = (4 x 0.55 - 1.0 - 0.9) / 1.1
     eps = [0.1, -0.1, 0.0, 0.0]
@@ -138,7 +138,7 @@ def test_linearised_error_is_second_order():
     assert worst[0] / worst[2] == pytest.approx(100, rel=0.05)
 
 
-def test_linearised_error_of_equation_five_by_hand():
+def test_linearised_error_of_equation_five_hand_calculation():
     # Delta (0.2, 0, 0), P1 = +1, code (1, 0, 0): gamma1 = -1, so S = 0.05 and ef = -0.05
     d = [0.2, 0.0, 0.0]
     assert linearised_error(d, [1, 0, 0], [1, 1, 1], [0.5])[0] == pytest.approx(-(0.05 + 0.5 * -0.05))
@@ -164,10 +164,10 @@ def test_flash_thresholds_at_odd_eighths():
     assert above.tolist() == [1, 2, 3, 4, 5, 6]
 
 
-# Equation (6) by hand
+# Equation (6) against hand calculations
 
 
-def test_estimator_by_hand_delta1_only():
+def test_estimator_hand_calculation_delta1_only():
     # eps (0.05, 0.05, -0.05, -0.05): Delta (0.2, 0, 0); code (1, 0, 0), G E = 0, all eight states.
     # With x = Delta1 / 4, Vres = -P1 x / (1 - P1 x); E{P1 Vres gamma1} = x / (1 - x^2),
     # E{gamma1 Vres} = x^2 / (1 - x^2), so (6) gives 4 x exactly.
@@ -179,7 +179,7 @@ def test_estimator_by_hand_delta1_only():
     assert estimator.deltas() == pytest.approx([0.2, 0.0, 0.0], rel=1e-12, abs=1e-15)
 
 
-def test_estimator_by_hand_delta2_with_signal():
+def test_estimator_hand_calculation_delta2_with_signal():
     # eps (0.05, -0.05, 0, 0): Delta (0, 0.1, 0); code (1, 0, 0), G E = g = 0.5, y = 0.05.
     # P1 = +1: Vres = g + y P2.  P1 = -1: Vres = g / (1 - y P2).
     # Delta2~ = 4 (y/2)(1 + g/(1 - y^2)) / (1 + (g/2)(1 + 1/(1 - y^2))) = 0.1000417537
@@ -246,10 +246,21 @@ def test_epsilon_sum_limit_on_both_sides():
         deltas([0.01, 0.01, -0.01, 0.0])
 
 
-@pytest.mark.parametrize("eps", [[0.0, 0.0, 0.0], [0.0] * 5, [np.nan, 0, 0, 0], ["a", "b", "c", "d"]])
+@pytest.mark.parametrize("eps", [[0.0, 0.0, 0.0], [0.0] * 5, [np.nan, 0, 0, 0], ["a", "b", "c", "d"], None])
 def test_refuses_garbled_epsilon(eps):
-    with pytest.raises((ModelError, ValueError)):
+    with pytest.raises(ModelError):
         deltas(eps)
+
+
+@pytest.mark.parametrize("vres", [["x"], [[0.1, 0.2]], [np.inf], None])
+def test_refuses_garbled_residue(vres):
+    with pytest.raises(ModelError):
+        exact_correction(vres, [0.0] * 3, [1, 0, 0], [1, 1, 1])
+
+
+def test_refuses_ragged_codes():
+    with pytest.raises(ModelError):
+        gammas([[1, 0, 0], [1, 0]])
 
 
 def test_refuses_mismatched_lengths():

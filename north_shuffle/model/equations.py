@@ -19,8 +19,15 @@ THRESHOLDS = tuple((2 * k - 7) / 8 for k in range(1, 7))
 EPSILON_SUM_LIMIT = 1e-12
 
 
+def _array(values, name, dtype=None):
+    try:
+        return np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} cannot be read as an array of numbers: {values!r}") from None
+
+
 def _rows(values, width, name):
-    array = np.asarray(values)
+    array = _array(values, name)
     if array.ndim == 1 and array.shape[0] == width:
         array = array[np.newaxis, :]
     if array.ndim != 2 or array.shape[1] != width:
@@ -56,7 +63,7 @@ def states_array(p):
 
 
 def _samples(values, name):
-    array = np.atleast_1d(np.asarray(values, dtype=float))
+    array = np.atleast_1d(_array(values, name, float))
     if array.ndim != 1:
         raise ModelError(f"{name} must be one value per sample, got shape {array.shape}")
     if not np.isfinite(array).all():
@@ -73,7 +80,7 @@ def _same_length(**arrays):
 
 def epsilon_array(eps):
     """Validated relative errors of C1 to C4, which must sum to zero"""
-    array = np.asarray(eps, dtype=float)
+    array = _array(eps, "epsilon", float)
     if array.shape != (4,):
         raise ModelError(f"epsilon needs four values, one for each of C1 to C4, got shape {array.shape}")
     if not np.isfinite(array).all():
@@ -85,7 +92,7 @@ def epsilon_array(eps):
 
 
 def delta_array(d):
-    array = np.asarray(d, dtype=float)
+    array = _array(d, "Delta", float)
     if array.shape != (3,):
         raise ModelError(f"Delta needs three values, Delta1 to Delta3, got shape {array.shape}")
     if not np.isfinite(array).all():
@@ -95,7 +102,7 @@ def delta_array(d):
 
 def epsilons(caps):
     """Relative errors from four capacitances, C_i = C_TOT (1 + eps_i) / G"""
-    array = np.asarray(caps, dtype=float)
+    array = _array(caps, "capacitances", float)
     if array.shape != (4,) or not np.isfinite(array).all() or (array <= 0).any():
         raise ModelError(f"need four positive capacitances, got {np.asarray(caps).tolist()}")
     eps = array / array.mean() - 1
