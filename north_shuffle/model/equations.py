@@ -78,13 +78,18 @@ def _same_length(**arrays):
         raise ModelError(f"arrays differ in length: {listed}")
 
 
+def _vector(values, length, name):
+    array = _array(values, name, float)
+    if array.shape != (length,):
+        raise ModelError(f"{name} needs {length} values, got shape {array.shape}")
+    if not np.isfinite(array).all():
+        raise ModelError(f"{name} holds a value that is not finite")
+    return array
+
+
 def epsilon_array(eps):
     """Validated relative errors of C1 to C4, which must sum to zero"""
-    array = _array(eps, "epsilon", float)
-    if array.shape != (4,):
-        raise ModelError(f"epsilon needs four values, one for each of C1 to C4, got shape {array.shape}")
-    if not np.isfinite(array).all():
-        raise ModelError("epsilon holds a value that is not finite")
+    array = _vector(eps, 4, "epsilon")
     total = float(array.sum())
     if abs(total) > EPSILON_SUM_LIMIT:
         raise ModelError(f"epsilon values sum to {total:.3e}, not zero (limit {EPSILON_SUM_LIMIT:.0e})")
@@ -92,12 +97,7 @@ def epsilon_array(eps):
 
 
 def delta_array(d):
-    array = _array(d, "Delta", float)
-    if array.shape != (3,):
-        raise ModelError(f"Delta needs three values, Delta1 to Delta3, got shape {array.shape}")
-    if not np.isfinite(array).all():
-        raise ModelError("Delta holds a value that is not finite")
-    return array
+    return _vector(d, 3, "Delta")
 
 
 def epsilons(caps):
