@@ -288,5 +288,5 @@ def test_refuses_empty_and_blind_estimates():
 
 @pytest.mark.parametrize("caps", [[1, 1, 1], [1, 1, 1, 0], [1, 1, 1, -1], [1, 1, np.inf, 1]])
 def test_refuses_bad_capacitances(caps):
-    with pytest.raises(ModelError, match="four positive"):
+    with pytest.raises(ModelError, match="capacitances"):
         epsilons(caps)

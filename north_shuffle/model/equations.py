@@ -102,9 +102,9 @@ def delta_array(d):
 
 def epsilons(caps):
     """Relative errors from four capacitances, C_i = C_TOT (1 + eps_i) / G"""
-    array = _array(caps, "capacitances", float)
-    if array.shape != (4,) or not np.isfinite(array).all() or (array <= 0).any():
-        raise ModelError(f"need four positive capacitances, got {np.asarray(caps).tolist()}")
+    array = _vector(caps, 4, "capacitances")
+    if (array <= 0).any():
+        raise ModelError(f"capacitances must be positive, got {array.tolist()}")
     eps = array / array.mean() - 1
     return eps - eps.mean()
 
