@@ -3,11 +3,11 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := bootstrap
+CELLS := bootstrap comparator comparator_225 comparator_75
 GDS := $(CELLS:%=build/gds/%.gds)
 CONFIG := signoff/mdac.toml
 
-.PHONY: all install gds netlists test signoff picture study clean
+.PHONY: all install gds guard netlists test signoff picture study clean
 
 all: signoff
 
@@ -22,9 +22,21 @@ $(VENV)/.installed: pyproject.toml
 
 gds: $(GDS)
 
+# PYTHONPATH makes a generator import the package of its own tree, not the one the
+# editable install points at, so that a planted fault in a copy is really built.
 build/gds/%.gds: cells/%.py $(wildcard north_shuffle/layout/*.py) $(VENV)/.installed
 	@mkdir -p build/gds
-	$(PY) cells/$*.py $@
+	PYTHONPATH=. $(PY) cells/$*.py $@
+
+# the comparator's threshold variants come from one generator
+build/gds/comparator_%.gds: cells/comparator.py $(wildcard north_shuffle/layout/*.py) $(VENV)/.installed
+	@mkdir -p build/gds
+	PYTHONPATH=. $(PY) cells/comparator.py $@
+
+# guard rings of every built cell; the bootstrap's isolated and boosted wells have their own nets
+WELLS_bootstrap := --well BOT --well TOP
+guard: gds
+	$(foreach cell,$(CELLS),PYTHONPATH=. $(PY) -m north_shuffle.checks.guard_ring build/gds/$(cell).gds $(WELLS_$(cell)) &&) true
 
 # extracted netlists, as signoff simulates them
 netlists: gds
@@ -32,6 +44,7 @@ netlists: gds
 
 test: install
 	$(PY) -m pytest -q
+	$(MAKE) guard
 
 signoff: gds
 	signoff run $(CONFIG)

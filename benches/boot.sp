@@ -13,10 +13,10 @@ vin in 0 pwl(0 0.2 55n 0.2 56n 0.3 105n 0.3 106n 0.4 155n 0.4 156n 0.5
 + 205n 0.5 206n 0.6 255n 0.6 256n 0.7 305n 0.7 306n 0.8 355n 0.8 356n 0.9
 + 405n 0.9 406n 0.2 455n 0.2 456n 0.9)
 
-xdyn in out on vdd vss bootstrap
+xdyn in out on gdyn vdd vss bootstrap
 cload out 0 350f
 
-xron in outr on vdd vss bootstrap
+xron in outr on gron vdd vss bootstrap
 vron outr in dc -10m
 
 .ic v(out)=0.2
@@ -25,9 +25,9 @@ vron outr in dc -10m
 set noaskquit
 tran 10p 500n
 let vddv = v(vdd)[0]
-let vgs = v(xdyn.gate) - v(in)
+let vgs = v(gdyn) - v(in)
 let vmin = (v(in) + v(out) - abs(v(in) - v(out))) / 2
-let vgsoff = vmin - v(xdyn.gate)
+let vgsoff = vmin - v(gdyn)
 
 * period by period: gate drive, turn-on time, on-resistance, off margin
 * Each result starts at a failing value, so that a measure that finds nothing fails its row.
@@ -63,8 +63,8 @@ end
 * every pair of terminals of every device of xdyn, from the schematic
 * A pair whose net is missing keeps 1 kV and fails the row.
 let stress = 0
-set na = ( xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.casc xdyn.casc xdyn.casc xdyn.casc xdyn.gate xdyn.gate xdyn.gate xdyn.gate xdyn.gate in in on on on on xdyn.onb xdyn.onb xdyn.onb xdyn.onb xdyn.ond xdyn.ond xdyn.top xdyn.top vdd vdd xdyn.xg )
-set nb = ( xdyn.casc xdyn.gate in on xdyn.onb xdyn.ond out xdyn.top vdd vss xdyn.xg xdyn.xrs xdyn.gate xdyn.onb vdd vss in out xdyn.top vdd xdyn.xg xdyn.ond out xdyn.onb vdd vss xdyn.xrs xdyn.ond vdd vss xdyn.xg vdd vss vdd xdyn.xg xdyn.xg xdyn.xrs xdyn.xrs )
+set na = ( xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.bot xdyn.casc xdyn.casc xdyn.casc xdyn.casc gdyn gdyn gdyn gdyn gdyn in in on on on on xdyn.onb xdyn.onb xdyn.onb xdyn.onb xdyn.ond xdyn.ond xdyn.top xdyn.top vdd vdd xdyn.xg )
+set nb = ( xdyn.casc gdyn in on xdyn.onb xdyn.ond out xdyn.top vdd vss xdyn.xg xdyn.xrs gdyn xdyn.onb vdd vss in out xdyn.top vdd xdyn.xg xdyn.ond out xdyn.onb vdd vss xdyn.xrs xdyn.ond vdd vss xdyn.xg vdd vss vdd xdyn.xg xdyn.xg xdyn.xrs xdyn.xrs )
 let i = 1
 let n = 38
 while i <= n

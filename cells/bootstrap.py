@@ -409,6 +409,12 @@ def build():
     side = n_ring.sides["right"]
     label(cell, "VSS", Pin("met1", rect(cell, "met1", Box(side.x0, side.y0, edge.x1, side.y0 + 0.3))))
     label(cell, "VDD", Pin("met1", p_ring.sides["top"]))
+    x, y = inside["GATE"]
+    label(cell, "GATE", Pin("met2", Box(x - THIN / 2, y, x + THIN / 2, snap(y + 0.5))))
+
+    # well nets, named for the guard-ring check
+    label(cell, "BOT", Pin("met1", well.body_sides["top"]))
+    label(cell, "TOP", Pin("met1", top_ring.sides["bottom"]))
     return cell
 
 

@@ -25,6 +25,10 @@ feedback switch: 350 fF on its far side, on for 24 ns of a 50 ns period.
    * - ON
      - input
      - closes the switch while high (VDD domain)
+   * - GATE
+     - output
+     - the switch's boosted gate, which other switches of the same input share
+       (in the flash, the comparators' input switches)
    * - VDD, VSS
      - supply
      - 1.1 to 1.5 V, and ground

@@ -1,6 +1,6 @@
 * Bootstrapped NMOS switch, written apart from the layout
 * IN is the side whose voltage the gate tracks; ON high closes the switch.
-.subckt bootstrap IN OUT ON VDD VSS
+.subckt bootstrap IN OUT ON GATE VDD VSS
 
 * control: ONB, and OND one stage later
 XINN ONB ON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 m=6

@@ -11,7 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "boot.sp"
 SCHEMATIC = ROOT / "netlist" / "bootstrap.spice"
-PORTS = ("in", "out", "on", "vdd", "vss")
+PORTS = ("in", "out", "on", "gate", "vdd", "vss")
+# deck nodes of xdyn's ports
+NODES = {"in": "in", "out": "out", "on": "on", "gate": "gdyn", "vdd": "vdd", "vss": "vss"}
 VDD = 1.2
 PERIOD = 50e-9
 TURN_ON = 26.05e-9
@@ -33,7 +35,7 @@ def deck_pairs(text):
     lists = {}
     for name in ("na", "nb"):
         match = re.search(rf"^set {name} = \( (.*) \)$", text, re.M)
-        lists[name] = [net.removeprefix("xdyn.") for net in match.group(1).split()]
+        lists[name] = [{"gdyn": "gate"}.get(net, net.removeprefix("xdyn.")) for net in match.group(1).split()]
     count = int(re.search(r"^let n = (\d+)$", text, re.M).group(1))
     assert count == len(lists["na"]) == len(lists["nb"])
     return {frozenset(pair) for pair in zip(lists["na"], lists["nb"])}
@@ -72,11 +74,11 @@ def fake_cell(drive, resistance, delay, spike, nets):
         start = index * PERIOD + TURN_ON + delay[index]
         stop = index * PERIOD + 49.95e-9
         enable += [(start, 0), (start + 0.4e-9, 1), (stop, 1), (stop + 0.05e-9, 0)]
-    lines = [".subckt bootstrap IN OUT ON VDD VSS",
+    lines = [".subckt bootstrap IN OUT ON GATE VDD VSS",
              f"ven en 0 {pwl([(0, 0)] + enable)}",
              f"vdr dr 0 {per_period(drive)}",
              f"vrr rr 0 {per_period(resistance)}",
-             "bgate gate VSS v = (v(IN) + v(dr)) * v(en)",
+             "bgate GATE VSS v = (v(IN) + v(dr)) * v(en)",
              "bsw OUT IN i = (v(OUT) - v(IN)) / v(rr) * v(en)",
              "roff OUT IN 1e12",
              f"vtop top VSS {pwl([(0, 0), (spike[1] - 0.1e-9, 0), (spike[1], spike[0]), (spike[1] + 0.1e-9, 0)])}"]
@@ -89,7 +91,7 @@ def run(tmp_path, cell):
     """The deck with the fake cell, as signoff would run it; returns printed figures and waveforms."""
     deck = DECK.read_text()
     title, body = deck.split("\n", 1)
-    nodes = ["in", "out", "on", "vdd", "vss"] + [f"xdyn.{net}" for net in inner_nets(SCHEMATIC.read_text())]
+    nodes = list(NODES.values()) + [f"xdyn.{net}" for net in inner_nets(SCHEMATIC.read_text())]
     dump = "wrdata waves.txt " + " ".join(f"v({node})" for node in nodes) + " i(vron)\n"
     body = body.replace(".endc", dump + ".endc")
     (tmp_path / "run.sp").write_text(f"{title}\n.param vdd={VDD}\n.temp 27\n{cell}\n{body}")
@@ -106,7 +108,7 @@ def expected(columns):
     """The five figures, read from the waveforms here rather than by the deck."""
     time = columns["time"]
     at = lambda name, moment: np.interp(moment, time, columns[name])
-    vgs = columns["xdyn.gate"] - columns["in"]
+    vgs = columns["gdyn"] - columns["in"]
     ron, low, ton, off = [], [], [], []
     for index in range(10):
         start, late = index * PERIOD + TURN_ON, index * PERIOD + 49.9e-9
@@ -119,8 +121,8 @@ def expected(columns):
         low.append(vgs[settled].min())
         ron.append(10e-3 / abs(at("i(vron)", late)))
         moment = index * PERIOD + 25e-9
-        off.append(min(at("in", moment), at("out", moment)) - at("xdyn.gate", moment))
-    name = lambda net: net if net in PORTS else f"xdyn.{net}"
+        off.append(min(at("in", moment), at("out", moment)) - at("gdyn", moment))
+    name = lambda net: NODES.get(net, f"xdyn.{net}")
     stress = max(np.abs(columns[name(a)] - columns[name(b)]).max()
                  for a, b in map(tuple, device_pairs(SCHEMATIC.read_text())))
     return {"ron_ohm": max(ron), "vgs_ratio": min(low) / VDD, "stress_v": stress,

@@ -30,9 +30,9 @@ def schematic():
 
 
 
-def test_ports_are_labelled_on_metal(flat):
+def test_ports_and_well_nets_are_labelled_on_metal(flat):
     texts = {label.text: (label.layer, label.texttype) for label in flat.labels}
-    assert set(texts) == {"IN", "OUT", "ON", "VDD", "VSS"}
+    assert set(texts) == {"IN", "OUT", "ON", "GATE", "VDD", "VSS", "BOT", "TOP"}
     assert all(kind in rules.LABELS.values() for kind in texts.values())
 
 

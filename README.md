@@ -2,7 +2,7 @@
 
 A Python library of analog layout primitives for sky130A at reduced supply (1.1 to 1.5 V, -40 to 125 C), and with it a fully differential 3-bit MDAC stage for a pipelined ADC whose capacitor mismatch is calibrated in the background by shuffling four unit capacitors per side. The plan and the specification are in the architecture document the project started from; `doc/` holds our design notes, the datasheets and our table of the design review.
 
-So far one cell is built: `bootstrap`, the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). Its DRC, LVS, extraction and bench rows pass in the sign-off run. The calibration model is written too: Table 1 of the calibration paper, its equations (2) to (6) and the estimator study (`doc/calibration.rst`). Everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
+Two cells are built. `bootstrap` is the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). `comparator` is the outer flash comparator, with a capacitive threshold of +375 mV, and `comparator_225` and `comparator_75` are its variants (`doc/comparator.rst`). Their DRC, LVS and extraction pass in the sign-off run, and so do their guard rings in our own check. The calibration model is written too: Table 1 of the calibration paper, its equations (2) to (6) and the estimator study (`doc/calibration.rst`). Everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
 
 ## Commands
 
@@ -11,9 +11,9 @@ On a fresh machine of this kind, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make` | installs the Python packages into `.venv`, builds every GDS into `build/gds/`, and runs `signoff run signoff/mdac.toml` |
-| `make test` | installs the Python packages into `.venv` and runs the tests |
+| `make test` | installs the Python packages into `.venv`, runs the tests, then the guard-ring check on every built cell |
 
-Other targets: `make gds` (layouts only), `make netlists` (the extracted netlists that signoff simulates, in `build/extracted/`), `make signoff`, `make picture` (the layout pictures in `doc/`), `make study` (the estimator study, 18 minutes with `JOBS=7`, written to `doc/estimator_study.txt`), `make clean`. CI runs `.ci/run`, which is `make test`, then `make signoff`, then prints `signoff/pending`.
+Other targets: `make gds` (layouts only), `make guard` (the guard-ring check, `python -m north_shuffle.checks.guard_ring GDS`), `make netlists` (the extracted netlists that signoff simulates, in `build/extracted/`), `make signoff`, `make picture` (the layout pictures in `doc/`), `make study` (the estimator study, 18 minutes with `JOBS=7`, written to `doc/estimator_study.txt`), `make clean`. CI runs `.ci/run`, which is `make test`, then `make signoff`, then prints `signoff/pending`.
 
 ## Tools it needs
 
@@ -21,7 +21,7 @@ Other targets: `make gds` (layouts only), `make netlists` (the extracted netlist
 | --- | --- |
 | `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen), extraction and the benches at every locked corner. Its last line decides: only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
 | ngspice | the benches in `benches/`, run by signoff, and the bench tests |
-| KLayout | `make picture` |
+| KLayout | `make picture`; its Python module runs the guard-ring check |
 | Python 3.11 with venv | the generators and the tests |
 | the sky130A kit in `$PDK_ROOT` | models, decks and rules; it is the only kit we use |
 
@@ -31,7 +31,8 @@ The Python packages are those of `pyproject.toml`: gdstk, klayout, numpy and pyt
 
 | path | contents |
 | --- | --- |
-| `north_shuffle/layout/` | rule table, fingered MOS devices, MIM unit, guard rings and the isolated p-well |
+| `north_shuffle/layout/` | rule table, fingered MOS devices, interdigitated pairs and mirrors, MIM unit and unit arrays, guard rings and the isolated p-well |
+| `north_shuffle/checks/` | the guard-ring check |
 | `north_shuffle/model/` | Table 1, equations (2) to (6), the estimator and its study |
 | `cells/` | one generator for each cell; `make` writes `build/gds/CELL.gds` |
 | `netlist/` | SPICE schematics, written apart from the layout |
