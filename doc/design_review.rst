@@ -8,13 +8,13 @@ finding. Corner names are those of the locked limits (tt, ss_cold_low,
 ss_hot_low, ff_hot_high and ff_cold_high), and the crossings are the extra
 corners we will run once outside CI, as the architecture plan lists them.
 
-So far we have built only the bootstrapped switch (issue 2). Its bench measures
-on-resistance, gate drive, device stress over the transient, turn-on time and
-the off state at the five locked corners. None of the findings is about that
-cell, and only R10 gets something from it now, the CI time measured with
-issue 2. Every other coverage cell reads "not yet written" and names the part
-that will bring the test, by issue or by step of the build order in the
-architecture plan, with the test or run as the review states it.
+So far we have built the bootstrapped switch (issue 2) and the flash
+comparator with its two threshold variants (issue 4). The comparator's offset
+bench covers R5 and R6, and its clear in phi1 and decided flag are the
+comparator's half of R4. R10 gets the CI time measured with each landing. Every
+other coverage cell reads "not yet written" and names the part that will bring
+the test, by issue or by step of the build order in the architecture plan, with
+the test or run as the review states it.
 
 The review also found device stress at 1.5 V sound provided each bootstrap's
 pull-down is cascoded, and noted that signoff does not check stress. Our
@@ -78,10 +78,12 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        its comparator has decided, so T1..T6 are valid 3 ns after phi2 rises.
        Settling is measured on two-conversion sequences (-0.38 to +0.38 V,
        +0.60 to -0.60 V) with a load that keeps its charge between samples.
-     - Not yet written. The stage bench, with build step 7, runs those
-       sequences at ss_cold_low and tt and probes T1..T6 and the slice enables
-       at phi2's rise. The comparator's clear in phi1 and its decided flag
-       come with issue 4.
+     - Half written. The comparator (issue 4) clears OUTP and OUTN in PHI1 and
+       gives DONE once it has decided; the offset bench measures STROBE to
+       DONE at 1 mV of overdrive (``offset.decision_ns``, missed at the ss
+       corners, see the comparator's design notes). The stage bench, with
+       build step 7, runs the two sequences at ss_cold_low and tt and probes
+       T1..T6 and the slice enables at phi2's rise.
    * - R5
      - major
      - A double-pair comparator judged at zero threshold hides its worst case.
@@ -93,18 +95,19 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        to VREFP or VREFN in the ratio that sets the threshold. The latch pair
        sees the same common mode whatever the input's, and there is no
        resistor ladder.
-     - Not yet written. The offset bench, issue 4, runs the offset Monte Carlo
-       at the 75 and 375 mV thresholds and the threshold error with the input
-       common mode at 0.56 V.
+     - Written with issue 4. ``benches/offset.sp`` gives the 375 mV
+       comparator's offset (30 samples at each locked corner) and its
+       threshold error, also with the input common mode at 0.56 V;
+       ``benches/offset75.sp`` gives the 75 mV comparator's offset, 30 samples
+       at ss_hot_low and ff_hot_high in CI.
    * - R6
      - major
      - The offset Monte Carlo ran only at typical, while the input pair's
        gm/Id is about 1.7 times lower at the hot corners. A comparator at
        36 mV at typical could reach about 50 mV there.
      - The locked offset row names all five corners, with 30 samples at each.
-     - Not yet written. The locked comparator_offset row already names the
-       five corners, and it runs in every CI run once the offset bench lands
-       with issue 4.
+     - Written with issue 4: the locked comparator_offset row runs 30 samples
+       at each of the five corners in every CI run.
    * - R7
      - major
      - One planted patch cannot both fail LVS and move the extracted Delta2,

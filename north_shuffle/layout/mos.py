@@ -2,6 +2,7 @@
 
 import math
 import numbers
+from typing import NamedTuple
 
 import gdstk
 
@@ -50,6 +51,48 @@ def spelled(value):
     return f"{value:g}".replace(".", "p")
 
 
+class Diffusion(NamedTuple):
+    """A fingered diffusion as drawn: gate places, contact rows and the met1 box of each strip."""
+
+    diff: Box
+    starts: list
+    licon_ys: list
+    licon_top: float
+    lefts: list
+    li_box: Box
+    m1_low: float
+    m1_high: float
+    strips: list
+
+
+def diffusion(cell, w, l, count):
+    """count gates of length l across a diffusion w wide, with contacted strips up to met1 between and beside them."""
+    inner = rules.LICON + 2 * rules.DIFF_LICON_TO_GATE
+    outer = max(rules.DIFF_PAST_GATE, rules.DIFF_LICON_TO_GATE + rules.LICON + rules.DIFF_ENCLOSE_LICON)
+    pitch = l + inner
+    diff = rect(cell, "diff", Box(0, 0, 2 * outer + count * l + (count - 1) * inner, w))
+    starts = [outer + index * pitch for index in range(count)]
+
+    # contact rows and strips
+    licon_ys = row(rules.DIFF_ENCLOSE_LICON_END, w - rules.DIFF_ENCLOSE_LICON_END, rules.LICON, rules.LICON_SPACE)
+    licon_top = licon_ys[-1] + rules.LICON
+    strip = max(rules.MCON + 2 * rules.M1_ENCLOSE_MCON, rules.VIA + 2 * rules.M1_ENCLOSE_VIA)
+    lefts = [starts[0] - rules.DIFF_LICON_TO_GATE - rules.LICON] + [x + l + rules.DIFF_LICON_TO_GATE for x in starts]
+    li_box = Box(0, min(0, licon_ys[0] - rules.LI_ENCLOSE_LICON_END), rules.LICON,
+                 max(w, licon_top + rules.LI_ENCLOSE_LICON_END))
+    mcon_ys = row(li_box.y0, li_box.y1, rules.MCON, rules.MCON_SPACE)
+    m1_low = min(li_box.y0, mcon_ys[0] - rules.M1_ENCLOSE_MCON_END)
+    m1_high = max(li_box.y1, mcon_ys[-1] + rules.MCON + rules.M1_ENCLOSE_MCON_END)
+    strips = []
+    for left in lefts:
+        li = rect(cell, "li", li_box.moved(left, 0))
+        cuts(cell, "licon", Box(left, licon_ys[0], left + rules.LICON, licon_top))
+        cuts(cell, "mcon", li)
+        middle = left + rules.LICON / 2
+        strips.append(Box(middle - strip / 2, m1_low, middle + strip / 2, m1_high))
+    return Diffusion(diff, starts, licon_ys, licon_top, lefts, li_box, m1_low, m1_high, strips)
+
+
 class Mos:
     """A fingered nfet_01v8_lvt, pfet_01v8_lvt or pfet_01v8, equal to w=W l=L m=fingers in SPICE.
 
@@ -89,30 +132,10 @@ class Mos:
     def _draw(self):
         cell, w, l, count, kind = self.cell, self.w, self.l, self.fingers, KINDS[self.kind]
 
-        # diffusion and gates
-        inner = rules.LICON + 2 * rules.DIFF_LICON_TO_GATE
-        outer = max(rules.DIFF_PAST_GATE, rules.DIFF_LICON_TO_GATE + rules.LICON + rules.DIFF_ENCLOSE_LICON)
-        pitch = l + inner
-        self.diff = rect(cell, "diff", Box(0, 0, 2 * outer + count * l + (count - 1) * inner, w))
-        starts = [outer + index * pitch for index in range(count)]
-
-        # source and drain strips
-        licon_ys = row(rules.DIFF_ENCLOSE_LICON_END, w - rules.DIFF_ENCLOSE_LICON_END, rules.LICON, rules.LICON_SPACE)
-        licon_top = licon_ys[-1] + rules.LICON
-        strip = max(rules.MCON + 2 * rules.M1_ENCLOSE_MCON, rules.VIA + 2 * rules.M1_ENCLOSE_VIA)
-        lefts = [starts[0] - rules.DIFF_LICON_TO_GATE - rules.LICON] + [x + l + rules.DIFF_LICON_TO_GATE for x in starts]
-        li_box = Box(0, min(0, licon_ys[0] - rules.LI_ENCLOSE_LICON_END), rules.LICON,
-                     max(w, licon_top + rules.LI_ENCLOSE_LICON_END))
-        mcon_ys = row(li_box.y0, li_box.y1, rules.MCON, rules.MCON_SPACE)
-        m1_low = min(li_box.y0, mcon_ys[0] - rules.M1_ENCLOSE_MCON_END)
-        m1_high = max(li_box.y1, mcon_ys[-1] + rules.MCON + rules.M1_ENCLOSE_MCON_END)
-        strips = []
-        for left in lefts:
-            li = rect(cell, "li", li_box.moved(left, 0))
-            cuts(cell, "licon", Box(left, licon_ys[0], left + rules.LICON, licon_top))
-            cuts(cell, "mcon", li)
-            middle = left + rules.LICON / 2
-            strips.append(Box(middle - strip / 2, m1_low, middle + strip / 2, m1_high))
+        # diffusion, gates and strips
+        layout = diffusion(cell, w, l, count)
+        self.diff, starts, strips = layout.diff, layout.starts, layout.strips
+        licon_top, li_box, m1_low, m1_high = layout.licon_top, layout.li_box, layout.m1_low, layout.m1_high
 
         # gate strap, contacts and rail
         poly_contact = up(max(w + kind["licon_to_diff"],

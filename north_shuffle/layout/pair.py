@@ -4,8 +4,8 @@ import gdstk
 
 from . import rules
 from .guard import check_name
-from .mos import KINDS, RAIL, check_count, check_kind, check_size, spelled
-from .shapes import Box, Pin, bounds, cuts, down, rect, row, up
+from .mos import KINDS, RAIL, check_count, check_kind, check_size, diffusion, spelled
+from .shapes import Box, Pin, bounds, cuts, down, rect, up
 
 PAIR_KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 DUMMY = "DUMMY"
@@ -106,32 +106,13 @@ class Fingers:
         cell, w, l, kind = self.cell, self.w, self.l, KINDS[self.kind]
         count = len(self.order)
 
-        # diffusion and gate places
-        inner = rules.LICON + 2 * rules.DIFF_LICON_TO_GATE
-        outer = max(rules.DIFF_PAST_GATE, rules.DIFF_LICON_TO_GATE + rules.LICON + rules.DIFF_ENCLOSE_LICON)
-        pitch = l + inner
-        self.diff = rect(cell, "diff", Box(0, 0, 2 * outer + count * l + (count - 1) * inner, w))
-        starts = [outer + index * pitch for index in range(count)]
+        # diffusion, gate places and strips
+        layout = diffusion(cell, w, l, count)
+        self.diff, starts, strips = layout.diff, layout.starts, layout.strips
+        licon_ys, licon_top, lefts, li_box = layout.licon_ys, layout.licon_top, layout.lefts, layout.li_box
+        m1_low, m1_high = layout.m1_low, layout.m1_high
         self.gates = [Box(x, 0, x + l, w) for x in starts]
         self.centre = round(self.diff.width / 2, 4)
-
-        # strips: licon, li, mcon, and where their met1 goes
-        licon_ys = row(rules.DIFF_ENCLOSE_LICON_END, w - rules.DIFF_ENCLOSE_LICON_END, rules.LICON, rules.LICON_SPACE)
-        licon_top = licon_ys[-1] + rules.LICON
-        strip = max(rules.MCON + 2 * rules.M1_ENCLOSE_MCON, rules.VIA + 2 * rules.M1_ENCLOSE_VIA)
-        lefts = [starts[0] - rules.DIFF_LICON_TO_GATE - rules.LICON] + [x + l + rules.DIFF_LICON_TO_GATE for x in starts]
-        li_box = Box(0, min(0, licon_ys[0] - rules.LI_ENCLOSE_LICON_END), rules.LICON,
-                     max(w, licon_top + rules.LI_ENCLOSE_LICON_END))
-        mcon_ys = row(li_box.y0, li_box.y1, rules.MCON, rules.MCON_SPACE)
-        m1_low = min(li_box.y0, mcon_ys[0] - rules.M1_ENCLOSE_MCON_END)
-        m1_high = max(li_box.y1, mcon_ys[-1] + rules.MCON + rules.M1_ENCLOSE_MCON_END)
-        strips = []
-        for left in lefts:
-            li = rect(cell, "li", li_box.moved(left, 0))
-            cuts(cell, "licon", Box(left, licon_ys[0], left + rules.LICON, licon_top))
-            cuts(cell, "mcon", li)
-            middle = left + rules.LICON / 2
-            strips.append(Box(middle - strip / 2, m1_low, middle + strip / 2, m1_high))
         span_x0, span_x1 = strips[0].x0, strips[-1].x1
 
         # rows of gate contacts above the diffusion, the lowest where Mos puts its strap
