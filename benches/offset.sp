@@ -3,7 +3,7 @@ outer flash comparator: trip point from a slow ramp, threshold error, decision t
 * Each pass is one transient: a period to settle, then a sample of a ramp that steps
 * the differential input once a period. The trip point is the first sample plus the
 * number of low decisions less a half, in steps, and offset_mv is the coarse pass's
-* trip point (10 samples, 10 mV apart) minus the nominal threshold.
+* trip point (8 samples, 10 mV apart) minus the nominal threshold.
 * Without mismatch, a fine pass and a pass with the input common mode 10 mV up give
 * threshold_error_mv, the larger distance of their trip points from the threshold,
 * and four periods at 1 mV below and above the fine trip point give decision_ns,

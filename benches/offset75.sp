@@ -3,7 +3,7 @@
 * Each pass is one transient: a period to settle, then a sample of a ramp that steps
 * the differential input once a period. The trip point is the first sample plus the
 * number of low decisions less a half, in steps, and offset_mv is the coarse pass's
-* trip point (10 samples, 10 mV apart) minus the nominal threshold.
+* trip point (8 samples, 10 mV apart) minus the nominal threshold.
 * Only the coarse pass runs here: the 75 mV comparator's own row is its offset.
 
 .param thr=0.075

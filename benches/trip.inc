@@ -4,7 +4,7 @@
 
 * The clock runs at twice the stage's rate, a 25 ns period; each phase is still ten
 * times as long as the comparator's resets.
-.param vcm=0.55 first={thr - 45m} step=10m periods=10 wobble=0
+.param vcm=0.55 first={thr - 35m} step=10m periods=8 wobble=0
 .param period=25n sample={period / 2 - 1n}
 * At the default reltol of 1e-3 the trip point moves by a mV or two with the time
 * steps, as wide as the decision band we measure.
@@ -54,7 +54,7 @@ let half = vddv / 2
 let trips = vector(3)
 let delays = vector(4) + 1000
 
-* passes: a coarse ramp of 10 samples in 10 mV steps over the threshold +- 45 mV;
+* passes: a coarse ramp of 8 samples in 10 mV steps over the threshold +- 35 mV;
 * without mismatch then 25 samples in 0.5 mV steps over that trip point +- 6 mV, and
 * 25 in 1 mV steps over the fine trip point +- 12 mV with the input common mode 10 mV up.
 * A simulation costs about the same for each period, whatever its length, so the
@@ -66,9 +66,9 @@ let coarse = (mismatch gt 0) + (full eq 0)
 if coarse > 0
   let passes = 1
 end
-let first = thr - 45m
+let first = thr - 35m
 let step = 10m
-let count = 10
+let count = 8
 while pass < passes
   if pass = 1
     let first = trips[0] - 6m

@@ -166,8 +166,8 @@ runs at reltol = 1e-4.
    * - pass
      - samples
      - gives
-   * - coarse, 10 mV steps over the threshold +- 45 mV
-     - 10
+   * - coarse, 10 mV steps over the threshold +- 35 mV
+     - 8
      - ``offset_mv``, the trip point minus the threshold, in every run
    * - fine, 0.5 mV steps over the coarse trip point +- 6 mV
      - 25
@@ -187,7 +187,8 @@ fails its row, and so does a missing or stuck comparator.
 ``tests/test_offset_bench.py`` runs the deck on a stand-in comparator of known
 trip point, common-mode slope and delays, and checks each figure against a hand
 calculation: a trip point 7.3 mV above the threshold reads 10.0 mV coarse,
-7.25 mV fine and 7.75 mV in the common-mode pass. It also takes the worse pass
+7.25 mV fine and 7.75 mV in the common-mode pass, and one 36 mV from the
+threshold, just past the coarse ramp, fails. It also takes the worse pass
 and the slowest period in both orders, and puts cases 0.4 and 0.6 mV either side
 of the 15 mV limit and 0.04 ns past the 2 ns one.
 
@@ -275,8 +276,8 @@ Misses and open points
   switches clamp it. The test is kept as an expected failure and lists the miss.
   Resetting the top plates to a level below VDD would remove it, at the cost of
   a rail-side level that a plain switch no longer passes.
-- The 75 mV comparator's row runs in CI at the two hot corners only, 30 samples
-  each (CI time). The 225 mV comparator has no bench: it is built, and its DRC,
+- The 75 mV comparator's row runs in CI at ff_hot_high only, 30 samples (CI
+  time). The 225 mV comparator has no bench: it is built, and its DRC,
   LVS and extraction pass, but nothing simulates it.
 - The bench's clock runs at twice the stage's rate. The stage's own timing
   comes with the stage bench.

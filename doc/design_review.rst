@@ -99,7 +99,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        comparator's offset (30 samples at each locked corner) and its
        threshold error, also with the input common mode at 0.56 V;
        ``benches/offset75.sp`` gives the 75 mV comparator's offset, 30 samples
-       at ss_hot_low and ff_hot_high in CI.
+       at ff_hot_high in CI.
    * - R6
      - major
      - The offset Monte Carlo ran only at typical, while the input pair's

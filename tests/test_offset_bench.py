@@ -69,7 +69,7 @@ def count_estimate(first, step, count, trip):
 def expected(threshold, error, slope=0.0):
     """offset_mv, threshold_error_mv from the bench's three passes, worked out here."""
     trip = threshold + error
-    coarse = count_estimate(threshold - 45e-3, 10e-3, 10, trip)
+    coarse = count_estimate(threshold - 35e-3, 10e-3, 8, trip)
     fine = count_estimate(coarse - 6e-3, 0.5e-3, 25, trip)
     shifted = count_estimate(fine - 12e-3, 1e-3, 25, trip + slope * 0.01)
     return (coarse - threshold) * 1e3, max(abs(fine - threshold), abs(shifted - threshold)) * 1e3
@@ -81,8 +81,8 @@ def bench(request):
 
 
 def test_hand_calculation_of_one_trip_point(tmp_path, bench):
-    # trip 7.3 mV above the threshold: 10 coarse samples -45 + 10 k mV, 4 above it (15 to 45), so
-    # -45 + 10 x 5.5 = 10.0; 25 fine samples 4 + 0.5 k mV, 18 above it (7.5 to 16), so 4 + 0.5 x 6.5
+    # trip 7.3 mV above the threshold: 8 coarse samples -35 + 10 k mV, 3 above it (15 to 35), so
+    # -35 + 10 x 4.5 = 10.0; 25 fine samples 4 + 0.5 k mV, 18 above it (7.5 to 16), so 4 + 0.5 x 6.5
     # = 7.25; 25 common-mode samples -4.75 + k mV, 12 above it (8.25 to 19.25), so -4.75 + 12.5 = 7.75
     deck, name, threshold = bench
     result, figures = run(tmp_path, deck, fake_comparator(name, threshold + 7.3e-3))
@@ -148,10 +148,12 @@ def test_a_common_mode_shift_past_its_ramp_fails(tmp_path):
     assert figures["threshold_error_mv"] >= 1000
 
 
-def test_a_trip_point_outside_the_ramp_fails(tmp_path):
+@pytest.mark.parametrize("error, inside", [(36e-3, False), (34e-3, True), (-36e-3, False)],
+                         ids=["just past the ramp's top", "just inside", "just past its bottom"])
+def test_a_trip_point_past_the_ramp_fails(tmp_path, error, inside):
     deck, name, threshold = DECKS["offset"]
-    _, figures = run(tmp_path, deck, fake_comparator(name, threshold + 0.06))
-    assert figures["offset_mv"] == pytest.approx(1000)
+    _, figures = run(tmp_path, deck, fake_comparator(name, threshold + error), mismatch=1)
+    assert (figures["offset_mv"] != pytest.approx(1000)) == inside
 
 
 def test_a_mismatch_sample_prints_only_the_offset(tmp_path, bench):
