@@ -215,21 +215,108 @@ with ``make gds`` and expects the check to say ``no p+ ring around nfet``.
 Results
 -------
 
-RESULTS
+The sign-off rows come from the clean-clone CI run of commit 780d7c3
+(``taskset -c 0,1 bash .ci/run``, empty HOME, ``../shared`` beside it), on the
+extracted cells. Offsets are the coarse pass's, in 10 mV bins, so each sample's
+value carries up to 5 mV of rounding; a sigma from such bins is about
+sqrt(sigma^2 + 8.3) mV, that is up to 0.7 mV above the true one at these
+spreads.
+
+.. list-table:: ``comparator``, offset by Monte Carlo (30 samples) and nominal figures
+   :header-rows: 1
+
+   * - corner
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - mean + 3 sigma
+     - threshold error
+     - decision time
+   * - tt
+     - 8.0 mV
+     - 5.5 mV
+     - -8.5 mV
+     - 24.5 mV
+     - 7.75 mV
+     - 1.30 ns
+   * - ss_cold_low
+     - 4.0 mV
+     - 7.2 mV
+     - -17.7 mV
+     - 25.7 mV
+     - 3.75 mV
+     - 2.27 ns
+   * - ss_hot_low
+     - 6.7 mV
+     - 7.6 mV
+     - -16.1 mV
+     - 29.4 mV
+     - 6.25 mV
+     - 1.97 ns
+   * - ff_hot_high
+     - 4.0 mV
+     - 7.7 mV
+     - -19.1 mV
+     - 27.1 mV
+     - 4.25 mV
+     - 0.72 ns
+   * - ff_cold_high
+     - 7.0 mV
+     - 6.0 mV
+     - -10.9 mV
+     - 24.9 mV
+     - 6.75 mV
+     - 0.61 ns
+
+The locked row (mean +- 3 sigma within +-40 mV) holds at every corner, at
+29.4 mV at worst (ss_hot_low). The threshold-error row (at most 15 mV) holds.
+The decision row (at most 2.0 ns) holds at four corners, at ss_hot_low with
+26 ps to spare, and misses at ss_cold_low. The 75 mV comparator's row at ff_hot_high holds too: mean 7.3 mV, sigma
+6.9 mV, mean +- 3 sigma from -13.4 to 28.1 mV.
+
+Outside CI we ran ``signoff sim signoff/mdac.toml offset --samples 300`` once
+at each of the two corners the issue names:
+
+.. list-table:: ``comparator``, 300 samples
+   :header-rows: 1
+
+   * - corner
+     - mean
+     - sigma
+     - mean +- 3 sigma
+     - samples in each bin (-10, 0, 10, 20 mV)
+     - bench
+   * - tt
+     - 8.30 mV
+     - 6.34 mV
+     - -10.7 to 27.3 mV
+     - 3, 81, 180, 36
+     - commit 780d7c3 (``-j 4 --out build/signoff/mc300_tt``)
+   * - ff_hot_high
+     - 4.37 mV
+     - 7.45 mV
+     - -18.0 to 26.7 mV
+     - 31, 122, 132, 15
+     - commit 3051bc6, whose coarse pass had 10 samples over +-45 mV
+
+No sample of either run left the coarse ramp. The means under mismatch sit 4 to
+8 mV above the trip points without mismatch (0 to 4 mV); 300 samples put that
+beyond chance (the mean's own sigma is 0.4 mV), and we have not found its
+cause.
 
 Decision time
 -------------
 
 The row ``offset.decision_ns`` (at most 2.0 ns from STROBE to DONE for 1 mV of
-overdrive) is met at tt, ff_hot_high and ff_cold_high and missed at the two ss
-corners. On the schematic the first sizing took 1.55 ns at ss_cold_low; the
+overdrive) is met at tt, ss_hot_low (1.97 ns), ff_hot_high and ff_cold_high and
+missed at ss_cold_low (2.27 ns). On the schematic the first sizing took 1.55 ns at ss_cold_low; the
 extracted cell took 3.82 ns, because the first stage's drains carry 17 fF of
 wiring and the second stage's outputs 21 fF. At ss_cold_low the first stage then
 needs 1.1 ns to bring D1 and D2 halfway down, the second stage 0.7 ns more, and
 the SR latch's input another 1.3 ns, since LN rises slowly past the 0.54 V
 threshold of the device it drives. We resized on the extracted cell, each time
 rebuilding and extracting the layout and running the nominal bench at
-ss_cold_low:
+ss_cold_low (scratch rebuilds in a copy of the tree, not kept):
 
 .. list-table:: Attempts at ss_cold_low
    :header-rows: 1
@@ -267,7 +354,8 @@ stays in ``signoff/pending`` with its best figure.
 Misses and open points
 ----------------------
 
-- ``offset.decision_ns`` is missed at ss_cold_low and ss_hot_low (above).
+- ``offset.decision_ns`` is missed at ss_cold_low (above), and ss_hot_low
+  meets it by 26 ps.
 - The top plates, and with them the gates of the input pair, rise above VDD when
   the input is far from the threshold: 2.17 V at ff, 1.5 V and -40 C with the
   input at -+0.7 V, measured on the schematic by

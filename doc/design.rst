@@ -237,9 +237,16 @@ CI time
 -------
 
 ``taskset -c 0,1 bash .ci/run`` on a clean clone with ``../shared`` beside it
-and an empty HOME took 5 min 46 s (commit 4bdfb4e). Of that, the boot bench at
-the five corners took 307 s by signoff's own timing, DRC 10 s, LVS and
-extraction 3 s each, and the tests 10 s; installing the packages and building
-the GDS took the remaining half minute or so. The bench's 500 ns
-transient with a 10 ps step limit is most of it; we keep the step for the
-turn-on time's resolution.
+and an empty HOME took 5 min 46 s with the bootstrap alone (commit 4bdfb4e),
+and 48 min (2879 s) with the comparators (commit 780d7c3). In the second run
+the tests took 97 s, DRC 19 s, LVS and extraction 22 s each, the faults 11 s,
+and the benches 2773 s by signoff's own timing: the boot bench at five corners,
+the offset bench's 150 Monte Carlo runs and 5 nominal runs, and the 75 mV
+bench's 30 runs and one nominal run. A 300-sample Monte Carlo ran on four of
+the other six cores during the first 35 minutes of that run, so the figure is
+an upper bound. One offset Monte Carlo run of the extracted comparator took
+21 s alone on a core when its coarse pass had 10 samples (commit 3051bc6, 11
+periods of 25 ns with two extracted bootstraps); it has 8 now. The time goes
+with the number of periods, not their length. The boot bench's
+500 ns transient with a 10 ps step limit is about 5 minutes of it; we keep the
+step for the turn-on time's resolution.

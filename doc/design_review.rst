@@ -152,9 +152,11 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        per corner, IBIAS variants run in one process with alter outside CI,
        the comparator trip point comes from one slow ramp, and the calibration
        bench runs without corners.
-     - Measured with issue 2: 5 min 46 s on two cores for commit 4bdfb4e,
-       with per-check times in the design notes. Each later landing that
-       adds a bench will be timed the same way with
+     - Measured with issue 2: 5 min 46 s on two cores for commit 4bdfb4e.
+       With issue 4, 48 min for commit 780d7c3, over the 45 minutes of the
+       budget and within the 60 of the rules; the offset Monte Carlo is most
+       of it. Per-check times are in the design notes. Each later landing
+       that adds a bench will be timed the same way with
        ``taskset -c 0,1 bash .ci/run``.
    * - R11
      - major
