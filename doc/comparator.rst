@@ -149,8 +149,8 @@ the extracted comparator with two extracted ``bootstrap`` cells that drive GP
 and GN, each with the 350 fF of an MDAC unit on its own switch, and references
 through 25 ohm. The common part is ``benches/trip.inc``. The clock runs with a
 25 ns period, twice the stage's rate: each phase is still ten times as long as
-the comparator's resets, and a simulation costs about the same for every
-period, so a shorter period buys nothing and a longer one only costs.
+the comparator's resets. A simulation costs about the same for each period
+whatever its length, so the number of periods sets the bench's time.
 
 Each pass is one transient of a ramp that steps the sampled differential input
 once a period, after one period that lets the bootstraps charge. The trip point
