@@ -7,7 +7,7 @@ CELLS := bootstrap comparator comparator_225 comparator_75
 GDS := $(CELLS:%=build/gds/%.gds)
 CONFIG := signoff/mdac.toml
 
-.PHONY: all install gds guard netlists test signoff picture study clean
+.PHONY: all install gds guard netlists test signoff picture study sizing clean
 
 all: signoff
 
@@ -58,6 +58,10 @@ picture: gds
 JOBS ?= 2
 study: install
 	$(PY) -m north_shuffle.model.study --runs 20 --first-log2 14 --max-log2 28 --jobs $(JOBS) --out doc/estimator_study.txt
+
+# op-amp sizing study outside CI, about 90 minutes on two cores
+sizing: install
+	$(PY) -m north_shuffle.sizing.study --trials 190 --seed 1 --jobs $(JOBS) --enqueue doc/opamp/start.json --report doc/opamp/study_report.txt
 
 clean:
 	rm -rf build

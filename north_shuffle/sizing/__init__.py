@@ -1,0 +1,1 @@
+"""Multi-corner sizing of the op-amp with Optuna and batch ngspice"""
