@@ -61,7 +61,7 @@ study: install
 
 # op-amp sizing study outside CI, about 90 minutes on two cores
 sizing: install
-	$(PY) -m north_shuffle.sizing.study --trials 190 --seed 1 --jobs $(JOBS) --enqueue doc/opamp/start.json --report doc/opamp/study_report.txt
+	$(PY) -m north_shuffle.sizing.study --trials 190 --seed 1 --jobs $(JOBS) --enqueue north_shuffle/sizing/start.json --report build/sizing/study_report.txt
 
 clean:
 	rm -rf build

@@ -94,10 +94,22 @@ let err1 = abs(res - fin1)
 let band1 = 1e-3 * abs(fin1 - fin0)
 let err3 = abs(res - fin3)
 let band3 = 1e-3 * abs(fin3 - fin2)
-meas tran last1 when err1=band1 cross=last from=75n to=98.9n
-meas tran last3 when err3=band3 cross=last from=175n to=198.9n
-let settle1 = (last1 - 75n) * 1e9
-let settle3 = (last3 - 175n) * 1e9
+* A residue that still moves by more than its band in the last nanosecond of phi2 has not
+* settled; it is printed as the whole phase, 23.9 ns.
+meas tran pre1 find res at=97.9n
+meas tran pre3 find res at=197.9n
+if abs(fin1 - pre1) gt band1
+  let settle1 = 23.9
+else
+  meas tran last1 when err1=band1 cross=last from=75n to=98.9n
+  let settle1 = (last1 - 75n) * 1e9
+end
+if abs(fin3 - pre3) gt band3
+  let settle3 = 23.9
+else
+  meas tran last3 when err3=band3 cross=last from=175n to=198.9n
+  let settle3 = (last3 - 175n) * 1e9
+end
 echo "residue_v = $&fin0"
 echo "residue_v = $&fin1"
 echo "residue_v = $&fin2"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the findings R1 to R14 and what we do about each. The
+This is our table of the findings R1 to R18 and what we do about each. The
 review itself is the design review of the MDAC stage plan in the shared plan,
 beside the architecture plan, and no specification row was eased to answer any
 finding. Corner names are those of the locked limits (tt, ss_cold_low,
@@ -9,7 +9,8 @@ ss_hot_low, ff_hot_high and ff_cold_high), and the crossings are the extra
 corners we will run once outside CI, as the architecture plan lists them.
 
 So far we have built the bootstrapped switch (issue 2) and the flash
-comparator with its two threshold variants (issue 4). The comparator's offset
+comparator with its two threshold variants (issue 4), and sized the op-amp's
+schematic in a multi-corner study (issue 8), which covers R14 to R18 in part. The comparator's offset
 bench covers R5 and R6, and its clear in phi1 and decided flag are the
 comparator's half of R4. R10 gets the CI time measured with each landing. Every
 other coverage cell reads "not yet written" and names the part that will bring
@@ -40,11 +41,12 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        stage's Vgs minus the input pair's Vsg plus about 0.15 V, clamped at the
        cold corners, and it is no longer a port. fs at 125 C joins the
        crossings.
-     - Not yet written. The op-amp's hold-phase operating point, with build
-       step 5, checks the input pair's margin over Vdsat and the DC gain at
-       ff_hot_high, tt at 125 C and fs at 125 C, and the tail's Vsd at
-       ss_cold_low and sf at -40 C and 1.1 V. The fs and sf points run with
-       the crossings, build step 8.
+     - In part. The op-amp study (issue 8) judges the input pair's margin
+       over Vdsat at ss_hot_low, ff_hot_high and ff at 1.1 V and 125 C, and
+       the tail's at ss_cold_low, on every trial; its replica follows R15
+       rather than the 0.15 V above. The ten best trials ran at fs 125 C and
+       sf -40 C 1.1 V among the crossings (the study's crossings table); tt
+       at 125 C was not run.
    * - R2
      - blocker
      - With inputs only inside full scale, the swing figure is set by gain
@@ -139,10 +141,10 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        an inversion coefficient of at least 3. The sizing study records the
        settling of the W/2 variant, and if no sizing that meets every row also
        catches the fault, it is listed as a miss.
-     - Not yet written. The study records the W/2 variant with build step 5,
-       and the W/2 fault comes with the stage in build step 7, run by
-       ``signoff run --only faults`` and by ``signoff sim`` of the clean and
-       patched stage at ss_hot_low.
+     - In part. The study recorded the chosen sizing's W/2 variant at
+       ss_hot_low: settling reads 23.9 ns both ways, since neither settles
+       within phi2, so the variant is not told apart there (a listed miss).
+       The W/2 fault comes with the stage in build step 7.
    * - R10
      - major
      - CI was budgeted on eight cores only. On two cores, ten extracted-stage
@@ -168,9 +170,9 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        five locked corners and runs the crossings on the ten best. The trial
        count is set from a measured evaluation time so that a study fits 90
        minutes on two cores, and the full-form runs get an issue of their own.
-     - Not yet written. Ten timed trials under ``taskset -c 0,1``, extrapolated
-       to the trial count and kept in the study report, come with the op-amp
-       study, build step 5.
+     - Ten timed trials under ``taskset -c 0,1`` (issue 8): 28.0 s a trial
+       with the corners in parallel and 1.50 times that one after another,
+       so the study's count is 190 trials for 90 minutes on two cores.
    * - R12
      - minor
      - With P registered on the clock's rising edge, role lines can change
@@ -202,10 +204,56 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        parameter. There is no three-stage fallback, and a row that three
        recorded attempts cannot meet stays printed as unmet with its best
        figure.
-     - Not yet written. The study report, with build step 5, gives the DC gain
-       over the output swing at every corner for each topology, at 8 and
-       12 uA.
-
+     - The op-amp study (issue 8): each candidate's best DC gain over the
+       swing at every corner at 8 and 12 uA. Best at the worst corner:
+       folded cascode 73.2 dB, cascoded load 41.8 dB, NMOS first stage
+       36.1 dB, cross-coupled load 28.2 dB; no trial met the gain line, which
+       stays out of reach after three attempts.
+   * - R15
+     - blocker
+     - A replica that puts VCMI 0.15 V above the pair's drain leaves the pair
+       at the edge of triode at 125 C, where its intrinsic gain falls six- to
+       ninefold.
+     - The replica keeps the pair's source-drain voltage at IBIAS rm / 2 over
+       a copy of its drain node, clamped cold; the study holds Vsd - Vdsat to
+       0.1 V at ss_hot_low, ff_hot_high and ff at 1.1 V and 125 C, and the
+       tail's at ss_cold_low, and judges the gain at ff, 1.1 V and 125 C too.
+     - The op-amp study's operating-point figures. The chosen sizing: pair
+       Vsd - Vdsat 0.117 V at the least (ff_hot_low, 8 uA), tail 0.103 V at
+       ss_cold_low and 12 uA.
+   * - R16
+     - major
+     - The noise and crossover lines cap the input pair's L below 1 um and the
+       second stage's near 1.5 um, which holds the cascoded-load, NMOS-first
+       and cross-coupled candidates near 68 to 70 dB even with ideal loads.
+     - The folded cascode joins the candidates and leads.
+     - The op-amp study's table of each candidate's best gain at every corner:
+       the folded cascode leads (73.2 dB against 41.8 dB and less); the
+       other three had short studies that stay well under R16's ceilings.
+   * - R17
+     - major
+     - The noise budget left out the op-amp's input capacitance on the
+       sampled node and counted the switches inside the op-amp's share; the
+       same input capacitance lowers beta, so 73 dB gives 0.128 % of gain
+       error.
+     - The study judges the noise sum (sampled with the op-amp's own input
+       capacitance, hold phase, switches) against 142 uVrms at ff_hot_high,
+       and the gain line is 1 / (0.1 % x beta) with beta as measured, never
+       below 73 dB.
+     - The op-amp study. The chosen sizing: beta 0.196 to 0.204 with 129 to
+       192 fF of input capacitance, noise sum 199 uVrms at ff_hot_high
+       (sampled 100, hold phase 172), over the 142 uVrms line; the switches
+       alone give 18.8 uVrms in the hold bench.
+   * - R18
+     - major
+     - The op-amp benches had ideal switches and a bare 0.5 pF, which hid
+       0.12 pF of slice parasitic and the switches' resistance.
+     - The op-amp benches carry 0.12 pF on each output and 340 ohm in every
+       switch path, and settle on the stage's two sequences with the DAC
+       levels at 3 ns; the op-amp's line is 18.5 ns.
+     - The op-amp study's settling: the chosen sizing does not settle the
+       first sequence within phi2 at any corner (23.9 ns printed) and is
+       pending; the stage bench on the extracted stage is not written yet.
 
 Cases from the second review
 ----------------------------

@@ -131,3 +131,235 @@ residue, counted from phi2's rise.
 The study adds the operating-point figures to the first bench: the input pair's
 and the tail's source-drain voltage less Vdsat, and the pair's inversion
 coefficient from gm / Id with n = 1 + gmbs / gm (EKV).
+
+The study
+---------
+
+``python -m north_shuffle.sizing.study`` (``north_shuffle/sizing/``) runs
+Optuna's TPE sampler with a fixed seed and a fixed trial count. The candidate
+is a categorical parameter; each candidate's sizes are parameters of their own
+(``space.py``). A trial writes one folder per corner, and each corner's worker
+thread runs one single-threaded batch ngspice at a time: the hold bench at 8
+and 12 uA and the settling bench at 8 uA. The decks include the kit's
+continuous model files directly, as signoff's decks do. The corners are the
+five locked ones and ff at 1.1 V and 125 C (``ff_hot_low``).
+
+The objective is the op-amp's current at 12 uA at the 1.5 V corners. Every
+other line is a constraint, judged at its hardest corner and bias; a constraint
+value is the miss in the figure's own unit over its limit, so the entries are
+comparable:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - limit
+     - judged at
+   * - DC gain, lowest of the nine levels
+     - at least max(73 dB, 1 / (0.1 % x beta)) with the same run's beta
+     - all six corners, 8 and 12 uA
+   * - crossover
+     - at least 80 MHz
+     - all six, 8 uA
+   * - phase margin
+     - at least 65 degrees
+     - all six, 8 and 12 uA
+   * - settling, the slower sequence
+     - at most 18.5 ns
+     - all six, 8 uA
+   * - current
+     - at most 1.0 mA
+     - ff_hot_high and ff_cold_high, 12 uA
+   * - noise sum
+     - at most 142 uVrms
+     - ff_hot_high, 8 and 12 uA
+   * - input pair Vsd - Vdsat
+     - at least 0.1 V
+     - ss_hot_low, ff_hot_high, ff_hot_low, 8 and 12 uA
+   * - tail Vsd - Vdsat
+     - at least 0.1 V
+     - ss_cold_low, 8 and 12 uA
+   * - input pair inversion coefficient
+     - at least 3
+     - ss_hot_low, 8 uA
+   * - output common mode
+     - within 30 mV of 0.55 V (our own line)
+     - all six, 8 and 12 uA
+
+A run whose ngspice crashes, whose output lacks a figure or has one that is not
+a finite number, or whose transient passes 200,000 points, makes every
+constraint it feeds violated by 1000, and the objective the worst seen plus
+1000. The settling bench prints a residue that is still outside its band at the
+end of phi2 as the whole phase, 23.9 ns, which fails the line. ``--storage``
+takes any Optuna storage, so several workers can share one study; a test runs
+two worker processes on one SQLite file and checks that the 12 trials are each
+run once.
+
+Speed
+-----
+
+Ten trials from seed 1, timed under ``taskset -c 0,1`` while the second
+attempt ran on the other six cores (``doc/opamp/timing.txt``, written by
+``--timing 10``): 279.9 s with the six corners in parallel, 28.0 s a trial,
+and 419.1 s with the corners one after another, 1.50 times as long. The two
+cores bound the parallel run. A study of 190 trials therefore fits 90 minutes
+on two cores, and 190 is the study's trial count. The same ten trials on the
+first attempt's candidates took 181.4 s and 349.6 s (ratio 1.93); those
+candidates failed faster.
+
+Three attempts
+--------------
+
+No trial of any attempt met every line, so the DC gain row stays unmet with its
+best figure (``out_of_reach`` in ``signoff/mdac.toml``). Each attempt ran the
+study as above; the gain figure is the lowest of the nine levels at the worst
+corner and bias, and its limit there is max(73 dB, 1 / (0.1 % x beta)), 74.3 dB
+for the best trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - attempt
+     - what changed
+     - what it reached
+   * - 1
+     - Four candidates, TPE seed 1, a hand sizing of each as the first trials.
+       The replica put the pair's source two diode drops below a node of its
+       own. Run on a netlist we did not keep.
+     - Stopped after 113 trials of a planned 400, once the replica was found
+       to leave its own current source in triode at 1.1 V. The sampler had
+       put 99 of them on ``xc``. Best gain 35.3 dB (``fc``, the hand sizing,
+       at ss_hot_low and 12 uA); no trial feasible.
+   * - 2
+     - The replica as a resistor drop (pair Vsd = IBIAS rm / 2), the divider
+       in linear poly, the DC servo through a resistor, wider cascode-bias
+       ranges; four candidates, seed 1, 190 trials (commit a9ab2af).
+     - 178 of the 190 trials went to ``fc``. Best gain 65.1 dB (trial 180,
+       ff_hot_low, 12 uA); no trial feasible. In its trial 34 the PMOS
+       cascode's gate sat at 0.05 V at ff_hot_low and the cascode in triode.
+   * - 3
+     - Each cascode gate from a copy of its current source at 1 / ks of the
+       width under a diode at the cascode's density; the folding sinks split
+       so that mcf fingers carry the common-mode loop and the rest are
+       mirrored. ``fc`` only, 190 trials on two workers sharing one SQLite
+       storage (seeds 1 and 2), from attempt 2's trial 34 as the first.
+     - Best gain 73.2 dB (trial 76, ff_hot_low, 12 uA) against 74.3 dB there;
+       the same trial misses crossover (22.7 MHz), phase margin (55.4
+       degrees), settling, noise and inversion. No trial feasible.
+
+The first eleven trials of attempt 3 and the first trial of each candidate run
+below read the settling as the last crossing only. From then on the bench
+printed 23.9 ns for a residue still moving by more than its band in the last
+nanosecond of phi2.
+
+Each candidate's best
+---------------------
+
+The gain ceiling of each candidate, from its trial nearest the gain line. For
+``fc`` that is attempt 3's trial 76. For the other three, attempt 2 gave each
+only its four first trials, so each had a focused study of its own on the
+final netlist, seed 1, with its hand sizing first: ``cl`` 58 and ``xc`` 60
+trials complete of 60, ``nf`` 45, stopped for time. Their bests are 41.8 dB
+(``cl``), 28.2 dB (``xc``) and 36.1 dB (``nf``), well under the 68 to 70 dB
+ceilings that R16 gives them with ideal loads, so these short studies do not
+bound those candidates. The folded cascode leads, as R16 expected.
+
+.. include:: opamp/attempt3_trials.rst
+
+.. include:: opamp/attempt2_best.rst
+
+.. include:: opamp/candidate_cl.rst
+
+.. include:: opamp/candidate_xc.rst
+
+.. include:: opamp/candidate_nf.rst
+
+The chosen sizing
+-----------------
+
+The study's own report of attempt 3 is ``doc/opamp/study_report.txt``.
+``python -m north_shuffle.sizing.choose --best`` took attempt 3's trial 140,
+the trial of least summed violation (no trial is feasible), into
+``netlist/opamp_sizing.spice``, a generated file that the schematic includes
+and that the layout generator will read (``choose.read_sizing``). Its figures
+are the first table above. It meets the phase margin (69.1 degrees at the
+least), the current (0.905 mA at ff_hot_high, 12 uA), the output common mode,
+the margins of R1 and R15 (pair Vsd - Vdsat at least 0.117 V at the hot
+corners, tail 0.103 V at ss_cold_low) and the inversion coefficient (3.5 at
+ss_hot_low). It misses:
+
+- DC gain: 55.4 dB at ff_hot_low and 12 uA, 56.9 dB at ss_hot_low, 73.5 dB and
+  more at the cold and typical corners.
+- Crossover: 33.3 to 71.1 MHz against 80 MHz.
+- Settling: the first sequence settles to 0.1 % within phi2 at no corner,
+  the second at ss_cold_low only (21.8 ns). The folded cascode slews
+  its first-stage output at the PMOS load's current over Cc, 12 uA into
+  469 fF, about 26 V/us, and the residues on the load end at 0.231, -0.219,
+  0.243 and 0.023 V at tt instead of 0.28, -0.28, 0.60 and -0.60 V
+  (``doc/opamp/step.png``).
+- Noise: 190 and 199 uVrms at ff_hot_high (8 and 12 uA) against 142 uVrms,
+  and 135 to 199 uVrms over the six corners; at ff_hot_high and 12 uA the
+  sampled part is 100 uVrms (Cin 192 fF) and the hold phase 172 uVrms.
+
+beta is 0.196 to 0.204 with the op-amp's input capacitance of 129 to 192 fF.
+The signoff run of the schematic (``signoff run`` in CI, opamp rows on the
+schematic) reads the same: 56.9 dB at ss_hot_low and 12 uA, 33.3 MHz at
+ss_hot_low and 8 uA, 23.9 ns at tt.
+
+The W/2 variant
+---------------
+
+``python -m north_shuffle.sizing.crossings --half-width`` runs the chosen
+sizing with the input pair's width halved (``kw1 = 0.5``, the pair alone) at
+ss_hot_low (``doc/opamp/half_width.txt``). Settling reads 23.9 ns both ways,
+since neither settles within phi2, so settling cannot tell the fault here
+(R9). Crossover falls from 33.3 to 27.0 MHz and the gain at 12 uA from 56.9 to
+54.1 dB.
+
+The crossings
+-------------
+
+``python -m north_shuffle.sizing.crossings`` ran attempt 3's ten trials of
+least summed violation at the seven crossings (fs and sf at 1.1 V and -40 C,
+fs at 1.1 V and 125 C, ss at 1.5 V and -40 C, tt at 1.1 V, ss with low
+passives at 1.1 V and 125 C, ff with high passives at 1.5 V and -40 C), one
+line a corner and bias (``doc/opamp/crossings.txt``). fs at 1.1 V and 125 C is
+the worst of them: the chosen sizing's gain falls to 40.8 dB and its output
+common mode to 0.347 V at 8 uA, and the ten trials read 39.3 dB at the least
+there. At sf, -40 C and 1.1 V the chosen sizing's tail keeps 0.071 V over
+Vdsat at 12 uA, under the 0.1 V line, and one of the ten trials has 59.6
+degrees of phase margin with low passives at ss. These are listed misses of
+the op-amp; fs at 125 C would become a locked corner if a later sizing cannot
+hold it.
+
+Plots
+-----
+
+``python -m north_shuffle.sizing.plots`` draws the chosen sizing's loop gain at
+the five locked corners at 8 uA (``doc/opamp/bode.png``) and the closed-loop
+steps of the settling bench at tt (``doc/opamp/step.png``).
+
+Checks of the measurements
+--------------------------
+
+``tests/test_opamp_bench.py`` runs both benches on a single-pole stand-in
+(``tests/cases/opamp_single_pole.spice``, gm = 1 mS into 10 Mohm and 0.44 pF):
+the gain reads 80.0 dB at all nine levels, beta 0.2201 by hand, the crossover
+within 3 % of beta gm / (2 pi C) (79.6 MHz) and twice as low with twice the
+capacitor, the sampled noise within 0.5 % of 2 kT (4 Cf + Cpar) / (4 Cf)^2,
+the residues within 0.2 mV of the ideal ones less 1 / (A beta), and the
+settling within 15 % of 3 ns plus ln(step / band) time constants. A stand-in
+whose gm is 1e-12 S gives no crossover, which garbles the run, and a model
+that does not exist fails it. With the noiseless stand-in the switches alone
+give 18.8 uVrms in the hold phase, against about 19 uVrms in the plan's
+budget.
+
+``tests/test_opamp_hand.py`` compares the chosen sizing at tt and 8 uA with
+its operating point: the DC gain at zero output, 82.8 dB, against gm1 times the
+first stage's cascode output resistance times the second stage's gm over its
+output conductance, 85.9 dB (a 3 dB gap we have not traced; the test allows
+4 dB, under the 6 dB of a factor of 2), and the crossover, 47.2 MHz, against
+beta times gm1, less the part that the fold node's conductance takes from the
+cascode, over 2 pi Cc (within 30 %). The DC sweep's gains agreed with two
+``tf`` analyses at each level to 0.1 dB on an earlier sizing.

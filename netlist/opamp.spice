@@ -10,25 +10,36 @@
 .subckt opamp_fc INP INN OUTP OUTN VCMI VCM IBIAS VDD VSS
 + wpu=2 lpu=1 wnu=2 lnu=1 mt=16 m5=4 m8=40
 + w1=4 l1=0.35 m1=8 w3=2 l3=1 w4=4 l4=0.5 m4=4 w6=4 l6=0.5 m6=4 w7=4 l7=0.5 m7=12
-+ wbnc=2 lbnc=1 wbpc=4 lbpc=1 kw1=1 rm=40 cc=400 rz=1000 ru=50 nra=4 ca=25 wc=2 lc=0.5 mcp=2 mc=4
++ mcf=8 ksn=3 ksp=3 kw1=1 rm=40 cc=400 rz=1000 ru=50 nra=4 ca=25 wc=2 lc=0.5 mcp=2 mc=4
 
 * bias from IBIAS
 XB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
 XB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
 XB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m=2
+
+* cascode gates: a copy of the current source at 1 / ks of its width under a diode at the
+* cascode's density, so that the source keeps about the copy's drain voltage at every corner
 XB4 VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
-XB5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wbpc} l={lbpc} m=1
+XB5 PB5 VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu/ksp} l={lpu} m=2
+XB5C VBPC VBPC PB5 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42, w6*m6*2/m5)} l={l6} m=1
 XB6 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m=2
-XB7 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wbnc} l={lbnc} m=1
+XB7 DB7 VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3/ksn} l={l3} m=2
+XB7C VBNC VBNC DB7 VSS sky130_fd_pr__nfet_01v8_lvt w={max(0.42, w4*m4*2/m5)} l={l4} m=1
+XB8 VBNC3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m=2
+XB9 DB9 VBNC3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3} l={l3} m=2
+XB9C VBNC3 VBNC DB9 VSS sky130_fd_pr__nfet_01v8_lvt w={max(0.42, w4*m4*2/m5)} l={l4} m=1
 
 * input pair and tail
 XT S VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m={mt}
 X1A FA INP S VDD sky130_fd_pr__pfet_01v8_lvt w={w1*kw1} l={l1} m={m1}
 X1B FB INN S VDD sky130_fd_pr__pfet_01v8_lvt w={w1*kw1} l={l1} m={m1}
 
-* folding sinks, set by the common-mode loop, and cascodes
-X3A FA VCMFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3} l={l3} m={mt/2+m5}
-X3B FB VCMFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3} l={l3} m={mt/2+m5}
+* folding sinks: mcf fingers set by the common-mode loop, the rest mirrored from XB7's copy;
+* fewer controlled fingers lower the loop's gain and move its pole at VCMFB up
+X3A FA VBNC3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3} l={l3} m={mt/2+m5-min(mcf, mt/2+m5-1)}
+X3B FB VBNC3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3} l={l3} m={mt/2+m5-min(mcf, mt/2+m5-1)}
+X3C FA VCMFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3} l={l3} m={min(mcf, mt/2+m5-1)}
+X3D FB VCMFB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3} l={l3} m={min(mcf, mt/2+m5-1)}
 X4A XA VBNC FA VSS sky130_fd_pr__nfet_01v8_lvt w={w4} l={l4} m={m4}
 X4B XB VBNC FB VSS sky130_fd_pr__nfet_01v8_lvt w={w4} l={l4} m={m4}
 
@@ -87,14 +98,17 @@ XR5 PR VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m=1
 .subckt opamp_cl INP INN OUTP OUTN VCMI VCM IBIAS VDD VSS
 + wpu=2 lpu=1 wnu=2 lnu=1 mt=16 m8=40
 + w1=4 l1=0.35 m1=8 w3=2 l3=1 w4=4 l4=0.5 m4=4 w7=4 l7=0.5 m7=12
-+ wbnc=2 lbnc=1 kw1=1 rm=40 cc=400 rz=1000 ru=50 nra=4 ca=25 wc=2 lc=0.5 mcp=2 mc=4
++ ksn=3 kw1=1 rm=40 cc=400 rz=1000 ru=50 nra=4 ca=25 wc=2 lc=0.5 mcp=2 mc=4
 
 * bias from IBIAS
 XB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
 XB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
 XB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m=2
+
+* cascode gate: a copy of the sink at 1 / ksn of its width under a diode at the cascode's density
 XB6 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m=2
-XB7 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wbnc} l={lbnc} m=1
+XB7 DB7 VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w3/ksn} l={l3} m=2
+XB7C VBNC VBNC DB7 VSS sky130_fd_pr__nfet_01v8_lvt w={max(0.42, w4*m4*4/mt)} l={l4} m=1
 
 * input pair and tail
 XT S VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m={mt}
@@ -215,14 +229,17 @@ XRS VCMI IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=1
 .subckt opamp_nf INP INN OUTP OUTN VCMI VCM IBIAS VDD VSS
 + wpu=2 lpu=1 wnu=2 lnu=1 mt=16 m8=40
 + w1=4 l1=0.35 m1=8 w6=4 l6=0.5 m6=4 w7=4 l7=0.5 m7=12
-+ wbpc=4 lbpc=1 kw1=1 rm=40 cc=400 rz=1000 ru=50 nra=4 ca=25 wc=2 lc=0.5 mcp=2 mc=4
++ ksp=3 kw1=1 rm=40 cc=400 rz=1000 ru=50 nra=4 ca=25 wc=2 lc=0.5 mcp=2 mc=4
 
 * bias from IBIAS
 XB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
 XB2 VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
 XB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu} l={lpu} m=2
+
+* cascode gate: a copy of the load at 1 / ksp of its width under a diode at the cascode's density
 XB4 VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m=2
-XB5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wbpc} l={lbpc} m=1
+XB5 PB5 VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wpu/ksp} l={lpu} m=2
+XB5C VBPC VBPC PB5 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42, w6*m6*4/mt)} l={l6} m=1
 
 * input pair and tail
 XT S IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wnu} l={lnu} m={mt}

@@ -1,6 +1,9 @@
 """Writes the chosen sizing, netlist/opamp_sizing.spice, from a trial of a study
 
-    python -m north_shuffle.sizing.choose --storage URL --study-name NAME --trial N
+    python -m north_shuffle.sizing.choose --storage URL [--study-name NAME] (--trial N | --best)
+
+--best takes the feasible trial of least current, or with none feasible the trial of least
+summed violation, the order in which the sampler ranks infeasible trials.
 """
 
 import argparse
@@ -39,20 +42,33 @@ def read_sizing(path=OUT):
     return match[1], params
 
 
+def best_trial(study):
+    done = [trial for trial in study.trials if "constraints" in trial.user_attrs]
+    if not done:
+        raise SystemExit("no judged trial in the study")
+    feasible = [trial for trial in done if trial.user_attrs.get("feasible")]
+    if feasible:
+        return min(feasible, key=lambda trial: (trial.value, trial.number))
+    return min(done, key=lambda trial: (sum(max(0.0, value) for value in trial.user_attrs["constraints"]), trial.number))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--storage", required=True)
     parser.add_argument("--study-name", default="opamp")
-    parser.add_argument("--trial", type=int, required=True)
+    choice = parser.add_mutually_exclusive_group(required=True)
+    choice.add_argument("--trial", type=int)
+    choice.add_argument("--best", action="store_true")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
 
     study = optuna.load_study(study_name=args.study_name, storage=args.storage)
-    trial = study.trials[args.trial]
+    trial = best_trial(study) if args.best else study.trials[args.trial]
     values = dict(trial.params)
     topology = values.pop("topology")
     params = space.netlist_params(topology, values)
-    source = f"study {args.study_name}, trial {args.trial}"
+    rule = ", the least summed violation" if args.best and not trial.user_attrs.get("feasible") else ""
+    source = f"study {args.study_name}, trial {trial.number}{rule}"
     Path(args.out).write_text(sizing_text(topology, params, source))
     print(f"{args.out}: {topology}, {source}")
 

@@ -27,11 +27,10 @@ RANGES = {
     "m8": (10, 80, "int"),
     "m3d": (2, 20, "int"),
     "alpha": (0.0, 0.7, "float"),
-    "wbnc": (0.42, 8.0, "float"),
-    "lbnc": (0.5, 4.0, "float"),
-    "wbpc": (0.42, 8.0, "float"),
-    "lbpc": (0.5, 4.0, "float"),
     "rm": (10.0, 80.0, "float"),
+    "ksn": (1.0, 6.0, "float"),
+    "ksp": (1.0, 6.0, "float"),
+    "mcf": (2, 16, "int"),
     "cc": (200.0, 800.0, "float"),
     "rz": (400.0, 4000.0, "float"),
     "ru": (20.0, 100.0, "float"),
@@ -45,10 +44,10 @@ RANGES = {
 
 COMMON = ("wpu", "lpu", "wnu", "lnu", "mt", "w1", "l1", "m1", "rm", "cc", "rz", "ru", "nra", "ca", "wc", "lc", "mcp", "mc")
 OWN = {
-    "fc": ("m5", "m8", "w3", "l3", "w4", "l4", "m4", "w6", "l6", "m6", "w7", "l7", "m7", "wbnc", "lbnc", "wbpc", "lbpc"),
-    "cl": ("m8", "w3", "l3", "w4", "l4", "m4", "w7", "l7", "m7", "wbnc", "lbnc"),
+    "fc": ("m5", "m8", "w3", "l3", "w4", "l4", "m4", "w6", "l6", "m6", "w7", "l7", "m7", "ksn", "ksp", "mcf"),
+    "cl": ("m8", "w3", "l3", "w4", "l4", "m4", "w7", "l7", "m7", "ksn"),
     "xc": ("w3", "l3", "m3d", "alpha", "m7"),
-    "nf": ("m8", "w6", "l6", "m6", "w7", "l7", "m7", "wbpc", "lbpc"),
+    "nf": ("m8", "w6", "l6", "m6", "w7", "l7", "m7", "ksp"),
 }
 
 

@@ -33,11 +33,11 @@ The Python packages are those of `pyproject.toml`: gdstk, klayout, matplotlib (t
 
 | option | meaning |
 | --- | --- |
-| `--trials N` | trials in all, over every worker (300, set from the timed trials so that a study fits 90 minutes on two cores) |
+| `--trials N` | trials in all, over every worker (190, set from ten timed trials so that a study fits 90 minutes on two cores) |
 | `--seed S` | the TPE sampler's seed (1) |
 | `--jobs J` | corners run at once (6) |
 | `--storage URL` | any Optuna storage (`sqlite:///build/sizing/study.db`) |
-| `--enqueue FILE` | starting sizings, run first in a new study (`doc/opamp/start.json`) |
+| `--enqueue FILE` | starting sizings, run first in a new study (`north_shuffle/sizing/start*.json`) |
 | `--topology T` | fix the candidate, for a focused study |
 | `--timing N` | time N trials with the corners in parallel, then one after another |
 | `--report FILE` | write the study's summary from its storage |
@@ -50,7 +50,7 @@ python -m north_shuffle.sizing.study --storage postgresql://USER@HOST/opamp_stud
 python -m north_shuffle.sizing.study --storage postgresql://USER@HOST/opamp_study --seed 2 --jobs 6   # on a second machine
 ```
 
-PostgreSQL needs the `psycopg2` package in the venv, which we do not install by default. `python -m north_shuffle.sizing.choose` writes the chosen sizing to `netlist/opamp_sizing.spice`, `python -m north_shuffle.sizing.crossings` runs the best trials at the crossings and the W/2 variant, and `python -m north_shuffle.sizing.plots` draws the Bode plot and the step in `doc/opamp/`.
+PostgreSQL needs the `psycopg2` package in the venv, which we do not install by default. `make sizing` runs the four-candidate study. The third attempt, whose trial the schematic uses, ran `--topology fc --enqueue north_shuffle/sizing/start_fc.json` with seed 1 and six jobs, and a second worker with seed 2 and two jobs on the same storage. `python -m north_shuffle.sizing.choose` writes the chosen sizing to `netlist/opamp_sizing.spice`, `python -m north_shuffle.sizing.crossings` runs the best trials at the crossings and the W/2 variant, and `python -m north_shuffle.sizing.plots` draws the Bode plot and the step in `doc/opamp/`.
 
 ## Layout of the repository
 
