@@ -345,7 +345,7 @@ Checks of the measurements
 
 ``tests/test_opamp_bench.py`` runs both benches on a single-pole stand-in
 (``tests/cases/opamp_single_pole.spice``, gm = 1 mS into 10 Mohm and 0.44 pF):
-the gain reads 80.0 dB at all nine levels, beta 0.2201 by hand, the crossover
+the gain reads 80.0 dB at all nine levels, beta 0.2201 as Cf / (4 Cf + Cpar), the crossover
 within 3 % of beta gm / (2 pi C) (79.6 MHz) and twice as low with twice the
 capacitor, the sampled noise within 0.5 % of 2 kT (4 Cf + Cpar) / (4 Cf)^2,
 the residues within 0.2 mV of the ideal ones less 1 / (A beta), and the

@@ -1,4 +1,4 @@
-"""The op-amp benches against a single-pole op-amp whose figures follow by hand"""
+"""The op-amp benches against a single-pole op-amp whose figures follow from its three parameters"""
 
 import math
 import os

@@ -1,29 +1,16 @@
 """Op-amp figures: parsing ngspice's lines, and judging a trial at its hardest corner"""
 
 import math
-from dataclasses import dataclass
 
 import pytest
 
 from north_shuffle.sizing import figures
+from north_shuffle.sizing.corners import STUDY
 from north_shuffle.sizing.figures import CONSTRAINTS, PENALTY, VIOLATED, GarbledOutput, judge, parse
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-
-
-# the judge needs only names and supplies; these follow the study's six
-CORNERS = (
-    Corner("tt", 1.3),
-    Corner("ss_cold_low", 1.1),
-    Corner("ss_hot_low", 1.1),
-    Corner("ff_hot_high", 1.5),
-    Corner("ff_cold_high", 1.5),
-    Corner("ff_hot_low", 1.1),
-)
+# the judge reads only each corner's name and supply
+CORNERS = STUDY
 BIASES = ("8u", "12u")
 
 GOOD = {

@@ -1,75 +1,15 @@
 """Op-amp sizing study on a fake ngspice: corners, storage, progress, report, two workers"""
 
-import importlib.util
 import multiprocessing
 import os
-import sys
-import types
-from dataclasses import dataclass
 from pathlib import Path
 
 import optuna
 import pytest
 from optuna.trial import TrialState
 
-import north_shuffle.sizing as sizing
+from north_shuffle.sizing import corners, deck, space, study
 from north_shuffle.sizing.figures import CONSTRAINTS, GarbledOutput
-
-
-def standin_corners(module):
-    @dataclass(frozen=True)
-    class Corner:
-        name: str
-        process: str
-        vdd: float
-        temp: float
-        res: str
-        cap: str
-
-    module.Corner = Corner
-    module.STUDY = (
-        Corner("tt", "tt", 1.3, 27.0, "typical", "typical"),
-        Corner("ss_cold_low", "ss", 1.1, -40.0, "high", "high"),
-        Corner("ss_hot_low", "ss", 1.1, 125.0, "high", "high"),
-        Corner("ff_hot_high", "ff", 1.5, 125.0, "low", "low"),
-        Corner("ff_cold_high", "ff", 1.5, -40.0, "low", "low"),
-        Corner("ff_hot_low", "ff", 1.1, 125.0, "low", "low"),
-    )
-    module.CROSSINGS = ()
-    module.by_name = lambda name: next(corner for corner in module.STUDY if corner.name == name)
-
-
-def standin_space(module):
-    module.TOPOLOGIES = ("fc", "cl", "nf", "xc")
-
-    def suggest(trial):
-        topology = trial.suggest_categorical("topology", module.TOPOLOGIES)
-        return topology, {"w": trial.suggest_float("w", 1.0, 10.0), "l": trial.suggest_float("l", 0.15, 1.0)}
-
-    module.suggest = suggest
-
-
-def standin_deck(module):
-    class RunError(Exception):
-        pass
-
-    def run_corner(*args, **kwargs):
-        raise RunError("stand-in deck has no circuit")
-
-    module.RunError = RunError
-    module.IBIAS = ("8u", "12u")
-    module.run_corner = run_corner
-
-
-# Throwaway stand-ins, only for as long as the real modules are not written.
-for name, build in (("corners", standin_corners), ("space", standin_space), ("deck", standin_deck)):
-    if importlib.util.find_spec(f"north_shuffle.sizing.{name}") is None:
-        module = types.ModuleType(f"north_shuffle.sizing.{name}")
-        build(module)
-        sys.modules[module.__name__] = module
-        setattr(sizing, name, module)
-
-from north_shuffle.sizing import corners, deck, space, study  # noqa: E402
 
 
 def level_of(params):
