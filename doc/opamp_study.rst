@@ -31,8 +31,11 @@ The parts they share:
 
 - Bias. IBIAS flows into an NMOS diode of two fingers; every current source is
   a number of fingers of IBIAS / 2 at one NMOS and one PMOS finger size, so the
-  ratios are exact finger counts. The cascode gates come from one diode each,
-  whose size the study picks. pfet_01v8_lvt mirrors are 0.5 um long or more.
+  ratios are exact finger counts. Each cascode gate comes from a copy of the
+  current source under it at 1 / ks of its width, below a diode at the
+  cascode's density, so that the source keeps about the copy's drain voltage
+  at every corner; the study picks ks. pfet_01v8_lvt mirrors are 0.5 um long
+  or more.
 - VCMI. A replica of one half at IBIAS / 2: a copy of the pair's drain node
   (the fold node, or the second stage's gate), a resistor rm above it that
   carries IBIAS / 2, and a diode at the pair's density whose gate is VCMI. The
@@ -42,10 +45,12 @@ The parts they share:
   output of the op-amp, for the top-plate reset, not an input.
 - Common-mode feedback. The outputs are divided by 1 + nra / 2 in poly
   resistors, bypassed by MIM capacitors in the same ratio, and VCM by the same
-  ratio, into a PMOS error amplifier (plan, rule 4). Its diode drives the
-  folding sinks (``fc``, ``cl``), or through a mirror the second stage's load
-  (``xc``) or the first stage's PMOS load (``nf``); its diode is cascoded where
-  the device it drives is.
+  ratio, into a PMOS error amplifier (plan, rule 4). Its diode drives mcf
+  fingers of each folding sink in ``fc`` (the rest are mirrored, which keeps
+  the loop's gain and the capacitance on its gate line down) and the sinks in
+  ``cl``, or through a mirror the second stage's load (``xc``) or the first
+  stage's PMOS load (``nf``); its diode is cascoded where the device it
+  drives is.
 - Miller compensation. A MIM capacitor cc in series with a poly resistor rz
   from each output to its first-stage output.
 
@@ -74,11 +79,13 @@ The parts they share:
      - supply
      - 1.1 to 1.5 V and ground
 
-Two changes came from our own runs before the study. The first replica put
-the pair's source two diode drops below a node of its own, which at 1.1 V left
-that node's current source in triode. And the 2 kohm/sq poly's voltage
-coefficient model let DC sweeps settle on solutions with nodes at hundreds of
-volts, so the divider is the linear 300 ohm/sq poly.
+Several parts came from our own runs. Before the study, the 2 kohm/sq poly's
+voltage coefficient model let DC sweeps settle on solutions with nodes at
+hundreds of volts, so the divider is the linear 300 ohm/sq poly. After the
+first attempt, the replica lost its two diode drops, which at 1.1 V had left
+its own current source in triode. After the second, the cascode gates got
+their stacked copies and the folding sinks their split (below, "Three
+attempts").
 
 Benches
 -------
