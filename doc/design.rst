@@ -244,7 +244,7 @@ and the benches 2773 s by signoff's own timing: the boot bench at five corners,
 the offset bench's 150 Monte Carlo runs and 5 nominal runs, and the 75 mV
 bench's 30 runs and one nominal run. A 300-sample Monte Carlo ran on four of
 the other six cores during the first 35 minutes of that run; a second run
-without it, of commit ed89092, took 2912 s. One offset Monte Carlo run of the extracted comparator took
+without it, of commit ed89092, took 2912 s, and with the op-amp's schematic benches (issue 8, commit 552879b, nothing else running) 2849 s: the tests 81 s, and the benches 2708 s by signoff's timing. One offset Monte Carlo run of the extracted comparator took
 21 s alone on a core when its coarse pass had 10 samples (commit 3051bc6, 11
 periods of 25 ns with two extracted bootstraps); it has 8 now. The time goes
 with the number of periods, not their length. The boot bench's

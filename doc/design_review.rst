@@ -157,7 +157,8 @@ terminal, which the cascode alone does not satisfy (see the design notes).
      - Measured with issue 2: 5 min 46 s on two cores for commit 4bdfb4e.
        With issue 4, 48 min for commit 780d7c3, over the 45 minutes of the
        budget and within the 60 of the rules; the offset Monte Carlo is most
-       of it. Per-check times are in the design notes. Each later landing
+       of it. With issue 8, 47.5 min (2849 s) for commit 552879b, still over
+       the budget. Per-check times are in the design notes. Each later landing
        that adds a bench will be timed the same way with
        ``taskset -c 0,1 bash .ci/run``.
    * - R11
