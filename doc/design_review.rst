@@ -207,8 +207,8 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        figure.
      - The op-amp study (issue 8): each candidate's best DC gain over the
        swing at every corner at 8 and 12 uA. Best at the worst corner:
-       folded cascode 73.2 dB, cascoded load 41.8 dB, NMOS first stage
-       36.1 dB, cross-coupled load 28.2 dB; no trial met the gain line, which
+       folded cascode 73.2 dB (attempt 3, trial 76), cascoded load 41.8 dB, NMOS first stage
+       36.1 dB, cross-coupled load 28.2 dB (their focused studies); no trial met the gain line, which
        stays out of reach after three attempts.
    * - R15
      - blocker
@@ -219,7 +219,8 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        a copy of its drain node, clamped cold; the study holds Vsd - Vdsat to
        0.1 V at ss_hot_low, ff_hot_high and ff at 1.1 V and 125 C, and the
        tail's at ss_cold_low, and judges the gain at ff, 1.1 V and 125 C too.
-     - The op-amp study's operating-point figures. The chosen sizing: pair
+     - The op-amp study's operating-point figures. The chosen sizing (attempt
+       3, trial 140): pair
        Vsd - Vdsat 0.117 V at the least (ff_hot_low, 8 uA), tail 0.103 V at
        ss_cold_low and 12 uA.
    * - R16
@@ -241,10 +242,11 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        capacitance, hold phase, switches) against 142 uVrms at ff_hot_high,
        and the gain line is 1 / (0.1 % x beta) with beta as measured, never
        below 73 dB.
-     - The op-amp study. The chosen sizing: beta 0.196 to 0.204 with 129 to
-       192 fF of input capacitance, noise sum 199 uVrms at ff_hot_high
-       (sampled 100, hold phase 172), over the 142 uVrms line; the switches
-       alone give 18.8 uVrms in the hold bench.
+     - The op-amp study. The chosen sizing in the CI run of commit 552879b:
+       beta 0.196 to 0.204 with 129 to 192 fF of input capacitance, noise sum
+       199 uVrms at ff_hot_high (sampled 100, hold phase 172), over the
+       142 uVrms line. The switches alone gave 18.8 uVrms in the hold bench
+       in a run on the single-pole stand-in (commit a9ab2af, not kept).
    * - R18
      - major
      - The op-amp benches had ideal switches and a bare 0.5 pF, which hid
@@ -252,8 +254,9 @@ terminal, which the cascode alone does not satisfy (see the design notes).
      - The op-amp benches carry 0.12 pF on each output and 340 ohm in every
        switch path, and settle on the stage's two sequences with the DAC
        levels at 3 ns; the op-amp's line is 18.5 ns.
-     - The op-amp study's settling: the chosen sizing does not settle the
-       first sequence within phi2 at any corner (23.9 ns printed) and is
+     - The op-amp study's settling: the chosen sizing (attempt 3, trial 140,
+       and the CI run of commit 552879b) does not settle the first sequence
+       within phi2 at any corner (23.9 ns printed) and is
        pending; the stage bench on the extracted stage is not written yet.
 
 Cases from the second review

@@ -290,7 +290,8 @@ The study's own report of attempt 3 is ``doc/opamp/study_report.txt``.
 the trial of least summed violation (no trial is feasible), into
 ``netlist/opamp_sizing.spice``, a generated file that the schematic includes
 and that the layout generator will read (``choose.read_sizing``). Its figures
-are the first table above. It meets the phase margin (69.1 degrees at the
+are those attempt 3 stored for the trial, the first table above, except where
+a line names the CI run. It meets the phase margin (69.1 degrees at the
 least), the current (0.905 mA at ff_hot_high, 12 uA), the output common mode,
 the margins of R1 and R15 (pair Vsd - Vdsat at least 0.117 V at the hot
 corners, tail 0.103 V at ss_cold_low) and the inversion coefficient (3.5 at
@@ -303,15 +304,16 @@ ss_hot_low). It misses:
   the second at ss_cold_low only (21.8 ns). The folded cascode slews
   its first-stage output at the PMOS load's current over Cc, 12 uA into
   469 fF, about 26 V/us, and the residues on the load end at 0.231, -0.219,
-  0.243 and 0.023 V at tt instead of 0.28, -0.28, 0.60 and -0.60 V
-  (``doc/opamp/step.png``).
+  0.243 and 0.023 V at tt instead of 0.28, -0.28, 0.60 and -0.60 V (CI run
+  of commit 552879b; ``doc/opamp/step.png``).
 - Noise: 190 and 199 uVrms at ff_hot_high (8 and 12 uA) against 142 uVrms,
   and 135 to 199 uVrms over the six corners; at ff_hot_high and 12 uA the
-  sampled part is 100 uVrms (Cin 192 fF) and the hold phase 172 uVrms.
+  sampled part is 100 uVrms (Cin 192 fF) and the hold phase 172 uVrms (CI
+  run of commit 552879b).
 
-beta is 0.196 to 0.204 with the op-amp's input capacitance of 129 to 192 fF.
-The signoff run of the schematic (``signoff run`` in CI, opamp rows on the
-schematic) reads the same: 56.9 dB at ss_hot_low and 12 uA, 33.3 MHz at
+beta is 0.196 to 0.204 with the op-amp's input capacitance of 129 to 192 fF
+(CI run of commit 552879b). That run's signoff, with the opamp rows on the
+schematic, reads the same as the study: 56.9 dB at ss_hot_low and 12 uA, 33.3 MHz at
 ss_hot_low and 8 uA, 23.9 ns at tt.
 
 The W/2 variant
@@ -358,15 +360,17 @@ capacitor, the sampled noise within 0.5 % of 2 kT (4 Cf + Cpar) / (4 Cf)^2,
 the residues within 0.2 mV of the ideal ones less 1 / (A beta), and the
 settling within 15 % of 3 ns plus ln(step / band) time constants. A stand-in
 whose gm is 1e-12 S gives no crossover, which garbles the run, and a model
-that does not exist fails it. With the noiseless stand-in the switches alone
-give 18.8 uVrms in the hold phase, against about 19 uVrms in the plan's
-budget.
+that does not exist fails it. In one run of the hold bench on the stand-in at
+tt (commit a9ab2af, not kept) the switches alone gave 18.8 uVrms in the hold
+phase, against about 19 uVrms in the plan's budget; the test holds that figure
+only between zero and the sampled part.
 
 ``tests/test_opamp_hand.py`` compares the chosen sizing at tt and 8 uA with
-its operating point: the DC gain at zero output, 82.8 dB, against gm1 times the
+its operating point (figures from its run on commit 5ca35b1's sizing): the DC gain at zero output, 82.8 dB, against gm1 times the
 first stage's cascode output resistance times the second stage's gm over its
 output conductance, 85.9 dB (a 3 dB gap we have not traced; the test allows
 4 dB, under the 6 dB of a factor of 2), and the crossover, 47.2 MHz, against
 beta times gm1, less the part that the fold node's conductance takes from the
-cascode, over 2 pi Cc (within 30 %). The DC sweep's gains agreed with two
-``tf`` analyses at each level to 0.1 dB on an earlier sizing.
+cascode, over 2 pi Cc (within 30 %). In a scratch run at tt on the first hand
+sizing (not kept), the DC sweep's gains agreed with two ``tf`` analyses at
+each level to 0.1 dB.

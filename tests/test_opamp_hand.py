@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from north_shuffle.sizing import corners, deck
-from north_shuffle.sizing.choose import read_sizing
+from north_shuffle.sizing.choose import chosen_netlist, read_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 TOPOLOGY, PARAMS = read_sizing()
@@ -39,7 +39,7 @@ def figures(tmp_path_factory):
     ]
     prints.append("print @c.xop.xcore.xcca.c1[capacitance]")
     body = deck.bench("opamp.sp").replace(deck.MARKER, deck.MARKER + "\n" + "\n".join(prints))
-    netlist = deck.candidates() + deck.wrapper(TOPOLOGY, PARAMS)
+    netlist = chosen_netlist()
     (folder / ".spiceinit").write_text(deck.SPICEINIT)
     path = folder / "hand.sp"
     deck.write_deck(path, corners.by_name("tt"), "8u", netlist, body, os.environ["PDK_ROOT"])

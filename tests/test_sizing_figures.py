@@ -7,48 +7,22 @@ import pytest
 from north_shuffle.sizing import figures
 from north_shuffle.sizing.corners import STUDY
 from north_shuffle.sizing.figures import CONSTRAINTS, PENALTY, VIOLATED, GarbledOutput, judge, parse
+from tests.cases.sizing_log import GOOD, log
 
 
 # the judge reads only each corner's name and supply
 CORNERS = STUDY
 BIASES = ("8u", "12u")
 
-GOOD = {
-    "idd_ma": [0.8],
-    "vocm_v": [0.55],
-    "gain_db": [80.0, 81.0, 82.0, 83.0, 84.0, 85.0, 86.0, 87.0, 88.0],
-    "beta": [0.25],
-    "cin_ff": [50.0],
-    "crossover_mhz": [100.0],
-    "pm_deg": [70.0],
-    "settle_ns": [15.0, 16.0],
-    "noise_uvrms": [100.0],
-    "pair_margin_v": [0.2],
-    "tail_margin_v": [0.2],
-    "pair_ic": [5.0],
-    "tran_points": [1000.0],
-}
-
-
 class RunError(Exception):
     pass
 
 
-def stdout(**changes):
-    """An ngspice log with every figure, its noise lines and the changed figures"""
-    values = dict(GOOD, **changes)
-    lines = ["Circuit: opamp", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "Note: no compatibility mode selected"]
-    for name, numbers in values.items():
-        lines += [f"{name:<20}=  {number!r}" for number in numbers]
-    lines += ["Total DRAM available = 31992.953125 MB.", "Stack = 0 bytes.", "ngspice-42 done"]
-    return "\n".join(lines) + "\n"
-
-
 def results(changes=None):
     """Every run passing, but for {(corner, ibias): {figure: [values]} or an error}"""
-    runs = {(corner.name, ibias): parse(stdout()) for corner in CORNERS for ibias in BIASES}
+    runs = {(corner.name, ibias): parse(log()) for corner in CORNERS for ibias in BIASES}
     for place, change in (changes or {}).items():
-        runs[place] = change if isinstance(change, BaseException) else parse(stdout(**change))
+        runs[place] = change if isinstance(change, BaseException) else parse(log(**change))
     return runs
 
 
@@ -85,7 +59,7 @@ def test_garbled_line_names_the_line(line):
 
 def test_garbled_run_makes_the_trial_infeasible():
     with pytest.raises(GarbledOutput) as caught:
-        parse(stdout().replace("pm_deg              =  70.0", "pm_deg = nan"))
+        parse(log().replace("pm_deg              =  70.0", "pm_deg = nan"))
     verdict = judge(results({("ff_hot_low", "12u"): caught.value}), CORNERS)
     assert not verdict.feasible
     assert verdict.constraints[index("phase margin")] == VIOLATED
@@ -223,7 +197,7 @@ def infeasible_without_zero(verdict):
 
 
 def test_missing_figure_makes_the_run_garbled():
-    text = "\n".join(line for line in stdout().splitlines() if not line.startswith("noise_uvrms"))
+    text = "\n".join(line for line in log().splitlines() if not line.startswith("noise_uvrms"))
     runs = results()
     runs[("tt", "8u")] = parse(text)
     verdict = judge(runs, CORNERS)

@@ -10,6 +10,7 @@ from optuna.trial import TrialState
 
 from north_shuffle.sizing import corners, deck, space, study
 from north_shuffle.sizing.figures import CONSTRAINTS, GarbledOutput
+from tests.cases.sizing_log import log
 
 
 def level_of(params):
@@ -18,23 +19,7 @@ def level_of(params):
 
 def stdout(level):
     """A passing ngspice log but for gain and current, which follow the parameters"""
-    figures = {
-        "idd_ma": [0.5 + 0.4 * level],
-        "vocm_v": [0.55],
-        "gain_db": [70.0 + 10.0 * level + k for k in range(9)],
-        "beta": [0.25],
-        "cin_ff": [50.0],
-        "crossover_mhz": [100.0],
-        "pm_deg": [70.0],
-        "settle_ns": [15.0, 16.0],
-        "noise_uvrms": [100.0],
-        "pair_margin_v": [0.2],
-        "tail_margin_v": [0.2],
-        "pair_ic": [5.0],
-        "tran_points": [1000.0],
-    }
-    lines = ["Circuit: opamp"] + [f"{name} = {value!r}" for name, values in figures.items() for value in values]
-    return "\n".join(lines + ["Stack = 0 bytes."]) + "\n"
+    return log(idd_ma=[0.5 + 0.4 * level], gain_db=[70.0 + 10.0 * level + k for k in range(9)])
 
 
 def fake_ngspice(markers, fail=(), garble=(), crash=()):
@@ -50,7 +35,7 @@ def fake_ngspice(markers, fail=(), garble=(), crash=()):
             raise deck.RunError("ngspice exited 1")
         text = stdout(level_of(params))
         if corner.name in garble:
-            text = text.replace("pm_deg = 70.0", "pm_deg = nan")
+            text = text.replace("pm_deg              =  70.0", "pm_deg = nan")
         return {bias: text for bias in ibias}
 
     return run_corner

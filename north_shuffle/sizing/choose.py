@@ -52,6 +52,11 @@ def best_trial(study):
     return min(done, key=lambda trial: (sum(max(0.0, value) for value in trial.user_attrs["constraints"]), trial.number))
 
 
+def chosen_netlist(root=ROOT):
+    """The candidates and the chosen opamp cell, as the schematic includes them"""
+    return deck.candidates(root) + deck.wrapper(*read_sizing(root / "netlist" / "opamp_sizing.spice"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--storage", required=True)

@@ -17,14 +17,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import corners, deck
+from .choose import chosen_netlist
 
-ROOT = Path(__file__).resolve().parents[2]
 LOCKED = ("tt", "ss_cold_low", "ss_hot_low", "ff_hot_high", "ff_cold_high")
-
-
-def netlist():
-    text = (ROOT / "netlist" / "opamp.spice").read_text().replace(".include opamp_sizing.spice", "")
-    return text + (ROOT / "netlist" / "opamp_sizing.spice").read_text()
 
 
 def run(folder, bench, after, write, corner, ibias):
@@ -35,7 +30,7 @@ def run(folder, bench, after, write, corner, ibias):
         raise ValueError(f"{bench} has no line {after!r}")
     body = body.replace(after, after + "\n" + write, 1)
     path = folder / f"{Path(bench).stem}.sp"
-    deck.write_deck(path, corners.by_name(corner), ibias, netlist(), body, os.environ["PDK_ROOT"])
+    deck.write_deck(path, corners.by_name(corner), ibias, chosen_netlist(), body, os.environ["PDK_ROOT"])
     deck.run(path)
     return np.loadtxt(folder / "wave.txt")
 
