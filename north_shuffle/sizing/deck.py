@@ -1,7 +1,6 @@
 """Decks of one trial at one corner, and their ngspice runs"""
 
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -35,9 +34,8 @@ class RunError(Exception):
 
 
 def candidates(root=ROOT):
-    """The candidates of netlist/opamp.spice without the chosen wrapper and its include"""
+    """The candidates of netlist/opamp.spice, without its include of the chosen sizing"""
     text = (root / "netlist" / "opamp.spice").read_text()
-    text = re.sub(r"^\.subckt opamp .*?^\.ends opamp\s*$", "", text, flags=re.M | re.S | re.I)
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
 
 
