@@ -7,7 +7,7 @@ import gdstk
 from north_shuffle.layout import GuardRing, IsolatedWell, Mim, Mos, rules
 from north_shuffle.layout.guard import TAP_WIDTH
 from north_shuffle.layout.shapes import (Box, Pin, around, between, extend, label, middle, path, place, rect,
-                                         side_by_side, snap, up, via, via_stack)
+                                         side_by_side, snap, up, via, via_stack, write_gds)
 
 NFET, PFET, PFET_REGULAR = "nfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8"
 CAP_ROW = 16
@@ -421,10 +421,7 @@ def build():
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: python cells/bootstrap.py OUT.gds")
-    library = gdstk.Library()
-    top = build()
-    library.add(top, *top.dependencies(True))
-    library.write_gds(sys.argv[1])
+    write_gds(build(), sys.argv[1])
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import gdstk
 
 from north_shuffle.layout import CapUnits, GuardRing, Mos, Pair, rules
 from north_shuffle.layout.guard import TAP_WIDTH
-from north_shuffle.layout.shapes import Box, Pin, extend, label, path, place, rect, snap, up, via
+from north_shuffle.layout.shapes import Box, Pin, extend, label, path, place, rect, snap, up, via, write_gds
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 # units to VREFP (A), VREFN (B)
@@ -940,10 +940,7 @@ def main():
     if out.stem not in CELLS:
         sys.exit(f"error: no comparator cell named {out.stem!r}: the output's stem names the cell, "
                  f"one of {', '.join(CELLS)}")
-    library = gdstk.Library()
-    top = build(out.stem)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(str(out))
+    write_gds(build(out.stem), out)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Rectangles, cut arrays, via stacks and pins on named sky130A layers"""
 
+import datetime
 import math
 import numbers
 from dataclasses import dataclass
@@ -302,3 +303,14 @@ def bounds(cell):
     """The bounding box of everything in cell, as a Box."""
     (x0, y0), (x1, y1) = cell.bounding_box()
     return Box(x0, y0, x1, y1)
+
+
+# GDS files carry this date, so that a generator writes the same bytes every time
+STAMP = datetime.datetime(2000, 1, 1)
+
+
+def write_gds(top, path):
+    """top and every cell under it to a GDS file at path."""
+    library = gdstk.Library()
+    library.add(top, *top.dependencies(True))
+    library.write_gds(str(path), timestamp=STAMP)
