@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := bootstrap comparator comparator_225 comparator_75
+CELLS := bootstrap comparator comparator_225 comparator_75 capdac
 GDS := $(CELLS:%=build/gds/%.gds)
 CONFIG := signoff/mdac.toml
 
@@ -33,10 +33,12 @@ build/gds/comparator_%.gds: cells/comparator.py $(wildcard north_shuffle/layout/
 	@mkdir -p build/gds
 	PYTHONPATH=. $(PY) cells/comparator.py $@
 
-# guard rings of every built cell; the bootstrap's isolated and boosted wells have their own nets
+# guard rings of every built cell with MOS devices (capdac has none, and the check refuses a cell
+# without them); the bootstrap's isolated and boosted wells have their own nets
+GUARDED := $(filter-out capdac,$(CELLS))
 WELLS_bootstrap := --well BOT --well TOP
 guard: gds
-	$(foreach cell,$(CELLS),PYTHONPATH=. $(PY) -m north_shuffle.checks.guard_ring build/gds/$(cell).gds $(WELLS_$(cell)) &&) true
+	$(foreach cell,$(GUARDED),PYTHONPATH=. $(PY) -m north_shuffle.checks.guard_ring build/gds/$(cell).gds $(WELLS_$(cell)) &&) true
 
 # extracted netlists, as signoff simulates them
 netlists: gds

@@ -16,11 +16,14 @@ from .equations import (
     thermometer_to_abc,
     weighted_error,
 )
+from .extraction import Extraction, ExtractionError, kit_parameters, mim_capacitance_ff, unit_weights
 from .table import CAPACITORS, ROLES, STATES, TABLE1, ModelError, roles
 
 __all__ = [
     "CAPACITORS",
     "Estimator",
+    "Extraction",
+    "ExtractionError",
     "G",
     "ModelError",
     "ROLES",
@@ -32,11 +35,14 @@ __all__ = [
     "feedback_error",
     "flash",
     "gammas",
+    "kit_parameters",
     "linear_correction",
     "linearised_error",
+    "mim_capacitance_ff",
     "residue",
     "roles",
     "routed",
     "thermometer_to_abc",
+    "unit_weights",
     "weighted_error",
 ]
