@@ -1,6 +1,5 @@
 """The capdac cell against its schematic, and one extracted coupling against the kit's tables"""
 
-import importlib.util
 import math
 import re
 import shutil
@@ -9,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from cells import capdac
 from north_shuffle.layout.centroid import MARGIN, STRAP
 from north_shuffle.layout.shapes import write_gds
 from north_shuffle.model import unit_weights
@@ -24,15 +24,7 @@ M3_TO_M4_UM = 4.0211 - (2.7861 + 0.845)
 
 
 @pytest.fixture(scope="module")
-def generator():
-    spec = importlib.util.spec_from_file_location("capdac_cell", ROOT / "cells" / "capdac.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-@pytest.fixture(scope="module")
-def extracted(generator, tmp_path_factory):
+def extracted(tmp_path_factory):
     """The cell built and extracted by signoff in a project of its own."""
     project = tmp_path_factory.mktemp("capdac")
     for folder in ("signoff", "netlist", "build/gds"):
@@ -43,7 +35,7 @@ def extracted(generator, tmp_path_factory):
         'include = "signoff/mdac.limits.toml"\n[library]\ncells = ["capdac"]\n'
         'layout = "build/gds/{cell}.gds"\nschematic = "netlist/{cell}.spice"\n'
         f'[[cell]]\nname = "capdac"\nports = "{" ".join(PORTS)}"\n')
-    write_gds(generator.build(), project / "build" / "gds" / "capdac.gds")
+    write_gds(capdac.build(), project / "build" / "gds" / "capdac.gds")
     run = subprocess.run(["signoff", "extract", "signoff/capdac.toml", "capdac"], cwd=project,
                          capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -55,16 +47,16 @@ def schematic_mims():
     return re.findall(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+) m=(\d+)", text, re.M)
 
 
-def test_schematic_holds_two_sub_units_a_unit_and_the_dummies(generator):
+def test_schematic_holds_two_sub_units_a_unit_and_the_dummies():
     mims = schematic_mims()
     for port in ("B1", "B2", "B3", "B4"):
         assert [(w, l, m) for top, bottom, w, l, m in mims if (top, bottom) == ("SUM", port)] == \
-            [(f"{generator.SIZE:g}", f"{generator.SIZE:g}", "1")] * generator.PER_UNIT
+            [(f"{capdac.SIZE:g}", f"{capdac.SIZE:g}", "1")] * capdac.PER_UNIT
     assert sum(int(m) for top, bottom, _w, _l, m in mims if top == bottom == "DUM") == 16
 
 
-def test_every_port_is_labelled(generator):
-    assert sorted(label.text for label in generator.build().labels) == sorted(PORTS)
+def test_every_port_is_labelled():
+    assert sorted(label.text for label in capdac.build().labels) == sorted(PORTS)
 
 
 def test_sub_unit_is_175_ff_in_the_kit_model():
@@ -72,15 +64,15 @@ def test_sub_unit_is_175_ff_in_the_kit_model():
     assert 2.0 * (9.19 + 0.15) ** 2 == pytest.approx(174.5, abs=0.5)
 
 
-def test_coupling_of_one_unit_against_the_kit_tables(extracted, generator):
+def test_coupling_of_one_unit_against_the_kit_tables(extracted):
     # Magic counts the met4 top plate over the capm as metal4 over metal3, then adds the fringe
     # of every met4 edge onto the plate's margin: (2/pi) atan(d/h) of the table's edge value
     # falls within a margin d of a gap h.
-    size = generator.SIZE
+    size = capdac.SIZE
     area = size ** 2 + 2 * STRAP * MARGIN
     edges = 4 * size - 2 * STRAP + 4 * MARGIN
     share = 2 / math.pi * math.atan(MARGIN / M3_TO_M4_UM)
-    hand = generator.PER_UNIT * (M4_OVER_M3_AF_UM2 * area + M4_EDGE_OVER_M3_AF_UM * share * edges) / 1000
+    hand = capdac.PER_UNIT * (M4_OVER_M3_AF_UM2 * area + M4_EDGE_OVER_M3_AF_UM * share * edges) / 1000
     found = [float(value) * 1e15 for nets, value in
              re.findall(r"^C\S+ (\S+ \S+) (\S+)$", extracted, re.M) if set(nets.split()) == {"B1", "SUM"}]
     print(f"\nB1 to SUM: extracted {sum(found):.3f} fF, from the tables {hand:.3f} fF")

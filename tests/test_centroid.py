@@ -245,3 +245,10 @@ def test_tracks_that_do_not_fit_under_a_plate_are_refused(units, least):
     with pytest.raises(ValueError, match=f"{len(units)} units need sub-units of at least {least:g} um"):
         CentroidArray(units, 2, 2.0)
     assert CentroidArray(units, 2, least).sub_units
+
+
+@pytest.mark.parametrize("per_unit", [2, 4])
+def test_no_two_sub_units_of_a_unit_share_an_edge(per_unit):
+    found = arrange(UNITS, per_unit)
+    for (row, column), unit in found.items():
+        assert found.get((row, column + 1)) != unit and found.get((row + 1, column)) != unit, (row, column)

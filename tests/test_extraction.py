@@ -65,6 +65,8 @@ def netlist(tmp_path, body, units=UNITS):
     (f"X9 B2 SUM {MIM} w=4 l=4", UNITS, "line 7: MIM X9 has its plates swapped, top on unit B2 and bottom on SUM"),
     ("X9 B1 SUM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", UNITS, "line 7 holds an unknown device"),
     ("Rtie0 B2 B1 1m", UNITS, "line 7 holds an unknown device"),
+    ("Rfloat1 B3 0 1e15", UNITS, "line 7: resistor Rfloat1 is on B3, and the reader takes no resistance"),
+    ("Rfloat1 0 SUM 1e15", UNITS, "line 7: resistor Rfloat1 is on SUM"),
     ("C9 SUM B1", UNITS, "line 7 cannot be read: C9 SUM B1"),
     (f"X9 SUM B1 {MIM} w=4 l=4 m", UNITS, "line 7 cannot be read"),
     ("X9 SUM B1 capunit", UNITS, "instantiates the subcircuit capunit, so the netlist is not flat"),

@@ -101,8 +101,9 @@ def arrange(units, per_unit):
 
     Places are taken in pairs mirrored through the centre, from the centre out, and dealt to
     the units in the order 1 2 .. n n .. 2 1 1 2 .., so each unit gets inner and outer pairs.
-    A unit with an odd count needs the centre place itself, which only a grid of odd rows and
-    columns has, and only one unit can take it.
+    Within a ring of equal distance a unit takes the pair with the fewest of its own sub-units
+    beside it. A unit with an odd count needs the centre place itself, which only a grid of odd
+    rows and columns has, and only one unit can take it.
     """
     rows, columns = grid(len(units) * per_unit)
     centre = ((rows - 1) / 2, (columns - 1) / 2)
@@ -124,11 +125,19 @@ def arrange(units, per_unit):
     found = {place: unit for place, unit in zip(middle, odd)}
     order = list(units) + list(reversed(units))
     wanted = dict.fromkeys(units, per_unit // 2)
+
+    def crowding(pair, unit):
+        return sum(1 for row, column in pair for place, other in found.items()
+                   if other == unit and max(abs(row - place[0]), abs(column - place[1])) == 1)
+
     turn = 0
-    for pair in pairs:
+    while pairs:
         while not wanted[order[turn % len(order)]]:
             turn += 1
         unit = order[turn % len(order)]
+        ring = [pair for pair in pairs if distance(pair[0])[0] == distance(pairs[0][0])[0]]
+        pair = min(ring, key=lambda pair: crowding(pair, unit))
+        pairs.remove(pair)
         wanted[unit] -= 1
         turn += 1
         found[pair[0]] = found[pair[1]] = unit

@@ -48,6 +48,8 @@ SWAPPED = "{path} line {line}: MIM {name} has its plates swapped, top on unit {t
 MISPLACED = ("{path} line {line}: MIM {name} has its top plate on {top} and its bottom on {bottom}, "
              "not {summing} over a unit ({units})")
 NO_MIM = "no MIM on unit {unit} in {path}"
+RESISTOR_ON = ("{path} line {line}: resistor {name} is on {net}, and the reader takes no resistance "
+               "on the summing node or a unit")
 BAD_UNITS = "units {units}, summing net {summing} and tie {tie} must be distinct net names"
 
 
@@ -167,14 +169,15 @@ def mim(words, where):
 
 
 def read_netlist(path):
-    """The cell name, its MIMs and its capacitors (line, name, net, net, farads) from a flat extracted netlist"""
+    """The cell name, its MIMs, its capacitors (line, name, net, net, farads) and its resistors to node 0
+    (line, name, net, net) from a flat extracted netlist"""
     path = Path(path)
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise ExtractionError(NO_NETLIST.format(path=path, reason=getattr(error, "strerror", None) or error)) from None
 
-    cell, inside, mims, capacitors = None, False, [], []
+    cell, inside, mims, capacitors, resistors = None, False, [], [], []
     for line, card in cards(text):
         where = {"path": path, "line": line, "text": card}
         words = re.sub(r"\s*=\s*", "=", card).split()
@@ -204,7 +207,7 @@ def read_netlist(path):
 
         # signoff's DC paths from floating nets and an untied substrate to ground, which carry no capacitance
         elif first[0] == "r" and len(words) == 4 and "0" in words[1:3]:
-            pass
+            resistors.append((line, words[0], words[1], words[2]))
         else:
             raise ExtractionError((UNKNOWN_DEVICE if first[0].isalpha() else UNPARSABLE).format(**where))
 
@@ -212,7 +215,7 @@ def read_netlist(path):
         raise ExtractionError(NO_SUBCKT.format(path=path))
     if inside:
         raise ExtractionError(NO_ENDS.format(cell=cell, path=path))
-    return cell, mims, capacitors
+    return cell, mims, capacitors, resistors
 
 
 def unit_weights(path, units=UNITS, summing=SUMMING, tie=TIE, corner="nom"):
@@ -221,8 +224,12 @@ def unit_weights(path, units=UNITS, summing=SUMMING, tie=TIE, corner="nom"):
     if len({*units, summing, tie}) != len(units) + 2:
         raise ExtractionError(BAD_UNITS.format(units=", ".join(units), summing=summing, tie=tie))
     parameters = kit_parameters(corner)
-    cell, mims, capacitors = read_netlist(path)
+    cell, mims, capacitors, resistors = read_netlist(path)
     index = {net: position for position, net in enumerate(units)}
+    for line, name, first, second in resistors:
+        touched = [net for net in (first, second) if net in index or net == summing]
+        if touched:
+            raise ExtractionError(RESISTOR_ON.format(path=path, line=line, name=name, net=touched[0]))
 
     # MIMs
     capacitance = [0.0] * len(units)
