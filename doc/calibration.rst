@@ -252,14 +252,15 @@ estimate errors after 2^26 samples, 12-bit quantiser, within 1 LSB. With the
 law's spreads at 2^26 (0.59, 0.38 and 0.38 LSB for this signal) one run
 misses it with a chance of roughly one in ten, mostly through Delta1. Our
 first run at 2^26 gave 0.24, 0.67 and 0.23 LSB. That row, and its companion
-with injected mismatch, wait for the extracted stage and the extraction
-reader (``model:extraction`` in ``signoff/pending``).
+with injected mismatch, wait for the extracted stage. The extraction reader
+that will give them the weights exists now, on the extracted ``capdac``
+(``doc/capdac.rst``).
 
 Not done
 --------
 
-- The reader of capacitor weights from the extracted netlist, and the
-  calibration benches on the extracted stage.
+- The calibration benches on the extracted stage. The reader of capacitor
+  weights reads only the extracted ``capdac`` so far.
 - A run to 10^9 samples, and any input other than the one sine above.
 - The noise after cancellation (the paper's Fig. 5) and the spectra of
   Fig. 6.

@@ -250,3 +250,12 @@ periods of 25 ns with two extracted bootstraps); it has 8 now. The time goes
 with the number of periods, not their length. The boot bench's
 500 ns transient with a 10 ps step limit is about 5 minutes of it; we keep the
 step for the turn-on time's resolution.
+
+With the capacitor array (issue 9), the same command on commit 48aac83 took
+1705 s (28.4 min): the tests 67 s, DRC 12 s, LVS and extraction 14 s each, the
+faults 12 s (four now) and the benches 1584 s by signoff's timing, of which
+the new ``delta`` bench's five runs took about a second. Commit 8515dc7, run
+under ``taskset -c 2,3`` from 7 minutes into the first run, so that the two
+shared the machine for 21 minutes, took 1765 s. The benches took 2708 s at
+issue 8's landing and are the same but for ``delta``, so we take the drop to
+be the machine's; we did not trace it further.

@@ -9,8 +9,11 @@ ss_hot_low, ff_hot_high and ff_cold_high), and the crossings are the extra
 corners we will run once outside CI, as the architecture plan lists them.
 
 So far we have built the bootstrapped switch (issue 2) and the flash
-comparator with its two threshold variants (issue 4), and sized the op-amp's
-schematic in a multi-corner study (issue 8), which covers R14 to R18 in part. The comparator's offset
+comparator with its two threshold variants (issue 4), sized the op-amp's
+schematic in a multi-corner study (issue 8), which covers R14 to R18 in part,
+and built the capacitor array with the extraction reader, the Delta check and
+both faults of R7 (issue 9). Build steps are those of the plan's present
+order. The comparator's offset
 bench covers R5 and R6, and its clear in phi1 and decided flag are the
 comparator's half of R4. R10 gets the CI time measured with each landing. Every
 other coverage cell reads "not yet written" and names the part that will bring
@@ -55,7 +58,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
      - The swing sweep goes to +-0.70 V differential with the codes held at
        +-3. Lines are fitted through the middle of codes +3 and -3, and the
        figure is the span of residues within 1.2 mV of their line.
-     - Not yet written. The stage bench, with build step 7, runs the swing
+     - Not yet written. The stage bench, with build step 10, runs the swing
        sweep at ss_cold_low, and a run with an ideal clamped amplifier must
        read below 1.2 Vpp.
    * - R3
@@ -68,8 +71,8 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        of phase margin (13.3 ns of linear settling), judged at 8 uA. Current
        is judged at 12 uA and DC gain at both.
      - Not yet written. The hold-phase loop-gain .ac at 8 uA at the ss corners
-       comes with the op-amp study, build step 5. The settling run at
-       ss_hot_low and 8 uA comes with the crossings, build step 8.
+       comes with the op-amp study, build step 4. The settling run at
+       ss_hot_low and 8 uA comes with the crossings, build step 11.
    * - R4
      - major
      - The settling bench repeated one DC input, so the flash already held the
@@ -84,7 +87,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        gives DONE once it has decided; the offset bench measures STROBE to
        DONE at 1 mV of overdrive (``offset.decision_ns``, missed at the ss
        corners, see the comparator's design notes). The stage bench, with
-       build step 7, runs the two sequences at ss_cold_low and tt and probes
+       build step 10, runs the two sequences at ss_cold_low and tt and probes
        T1..T6 and the slice enables at phi2's rise.
    * - R5
      - major
@@ -118,9 +121,10 @@ terminal, which the cascode alone does not satisfy (see the design notes).
      - We plant two faults on C1. A layout-only enlargement must fail LVS, and
        the same enlargement in layout and schematic passes LVS and must be
        caught by the Delta tolerance check (Delta2 about 9.8 % against 0.5 %).
-     - Not yet written. Both fault entries come with the capacitor array, the
-       extraction reader and the Delta check, build step 4, and then run in
-       every signoff run.
+     - Done with issue 9. Both fault entries run in every signoff run: in the
+       CI run of commit 48aac83, ``c1_layout`` failed LVS (C1's area 168.91
+       against 185.86 um2) and ``c1_both`` failed the ``delta`` row at
+       9.60 % (see ``doc/capdac.rst`` for why not 9.8 %).
    * - R8
      - major
      - Gain-error points at 10 % and 90 % of a code's interval sit 15 mV from
@@ -130,7 +134,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        +-3 use a point 37.5 mV inside the 375 mV threshold and one at full
        scale. The stage bench checks T1..T6 at every conversion and fails with
        a plain message on a wrong code.
-     - Not yet written. The stage bench, with build step 7, sweeps the input
+     - Not yet written. The stage bench, with build step 10, sweeps the input
        from -80 to -50 mV at every locked corner and prints the trip margin.
    * - R9
      - major
@@ -144,7 +148,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
      - In part. The study recorded the chosen sizing's W/2 variant at
        ss_hot_low: settling reads 23.9 ns both ways, since neither settles
        within phi2, so the variant is not told apart there (a listed miss).
-       The W/2 fault comes with the stage in build step 7.
+       The W/2 fault comes with the stage in build step 10.
    * - R10
      - major
      - CI was budgeted on eight cores only. On two cores, ten extracted-stage
@@ -158,7 +162,9 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        With issue 4, 48 min for commit 780d7c3, over the 45 minutes of the
        budget and within the 60 of the rules; the offset Monte Carlo is most
        of it. With issue 8, 47.5 min (2849 s) for commit 552879b, still over
-       the budget. Per-check times are in the design notes. Each later landing
+       the budget. With issue 9, 28.4 min (1705 s) for commit 48aac83, with the
+       same benches and the delta bench, on a faster machine as far as we
+       can tell. Per-check times are in the design notes. Each later landing
        that adds a bench will be timed the same way with
        ``taskset -c 0,1 bash .ci/run``.
    * - R11
@@ -181,9 +187,9 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        from VCM onto OUTP just as the next stage samples.
      - P is latched while phi1 is high and held through phi2, so no slice
        enable changes during phi2.
-     - Not yet written. The stage bench, with build step 7, compares P
+     - Not yet written. The stage bench, with build step 10, compares P
        changing every cycle with constant P at tt and ff_hot_high. The P latch
-       itself comes with the shuffler, build step 6.
+       itself comes with the shuffler, build step 9.
    * - R13
      - minor
      - The noise budget left out the summing node's parasitic of about 190 fF
@@ -191,7 +197,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        101 uVrms and the total about 136 to 140 uVrms, not 130 uVrms.
      - The budget now gives 101 uVrms to sampling and at most 100 uVrms to
        the hold phase, 142 uVrms in all, under the 150 uVrms row.
-     - Not yet written. The noise bench, with build step 7, runs at
+     - Not yet written. The noise bench, with build step 10, runs at
        ff_hot_high (low capacitors, 125 C).
    * - R14
      - major
@@ -283,7 +289,7 @@ that stands in ``signoff/pending`` until its bench exists.
      - The stage bench compares each residue jump between adjacent codes with
        VREF, at every corner and for each capacitor in each DAC role.
      - Not yet written. Row ``dac_step`` (at most 0.2 %), with the stage
-       bench, build step 7.
+       bench, build step 10.
    * - 2
      - The calibration row runs the model on extracted weights that are almost
        matched, so an estimator that returns zero (or the wrong sign) can stay
@@ -300,4 +306,4 @@ that stands in ``signoff/pending`` until its bench exists.
      - The psrr bench runs with the kit's device mismatch over a fixed set of
        seeds, at code 0 and an outer code, and reports the worst sample.
      - Not yet written. Row ``psrr_mismatch`` (stretch, 30 samples, as the
-       locked psrr row), with the psrr bench, build step 7.
+       locked psrr row), with the psrr bench, build step 10.

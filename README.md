@@ -2,7 +2,7 @@
 
 A Python library of analog layout primitives for sky130A at reduced supply (1.1 to 1.5 V, -40 to 125 C), and with it a fully differential 3-bit MDAC stage for a pipelined ADC whose capacitor mismatch is calibrated in the background by shuffling four unit capacitors per side. The plan and the specification are in the architecture document the project started from; `doc/` holds our design notes, the datasheets and our table of the design review.
 
-Two cells are built and a third is sized. `bootstrap` is the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). `comparator` is the outer flash comparator, with a capacitive threshold of +375 mV, and `comparator_225` and `comparator_75` are its variants (`doc/comparator.rst`). Their DRC, LVS and extraction pass in the sign-off run, and so do their guard rings in our own check. The op-amp, `opamp`, has four candidate schematics and a multi-corner sizing study on Optuna; its layout is not drawn yet, so signoff holds its rows on the schematic (`doc/opamp_study.rst`). The calibration model is written too: Table 1 of the calibration paper, its equations (2) to (6) and the estimator study (`doc/calibration.rst`). Everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
+Three cells are built and a fourth is sized. `bootstrap` is the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). `comparator` is the outer flash comparator, with a capacitive threshold of +375 mV, and `comparator_225` and `comparator_75` are its variants (`doc/comparator.rst`). `capdac` is one side's array of the four unit capacitors in common centroid with a ring of dummies, whose extracted weights our Delta check reads into the calibration model (`doc/capdac.rst`). Their DRC, LVS and extraction pass in the sign-off run, and so do the guard rings of the cells with MOS devices in our own check. The op-amp, `opamp`, has four candidate schematics and a multi-corner sizing study on Optuna; its layout is not drawn yet, so signoff holds its rows on the schematic (`doc/opamp_study.rst`). The calibration model is written too: Table 1 of the calibration paper, its equations (2) to (6) and the estimator study (`doc/calibration.rst`). Everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind, from the project's root:
 | `make` | installs the Python packages into `.venv`, builds every GDS into `build/gds/`, and runs `signoff run signoff/mdac.toml` |
 | `make test` | installs the Python packages into `.venv`, runs the tests, then the guard-ring check on every built cell |
 
-Other targets: `make gds` (layouts only), `make guard` (the guard-ring check, `python -m north_shuffle.checks.guard_ring GDS`), `make netlists` (the extracted netlists that signoff simulates, in `build/extracted/`), `make signoff`, `make picture` (the layout pictures in `doc/`), `make study` (the estimator study, 18 minutes with `JOBS=7`, written to `doc/estimator_study.txt`), `make sizing` (the op-amp sizing study, below), `make clean`. CI runs `.ci/run`, which is `make test`, then `make signoff`, then prints `signoff/pending`.
+Other targets: `make gds` (layouts only), `make guard` (the guard-ring check, `python -m north_shuffle.checks.guard_ring GDS`, on every cell with MOS devices), `make netlists` (the extracted netlists that signoff simulates, in `build/extracted/`; `.venv/bin/python -m north_shuffle.checks.delta build/extracted/capdac.spice` then prints the Delta check's figures), `make signoff`, `make picture` (the layout pictures in `doc/`), `make study` (the estimator study, 18 minutes with `JOBS=7`, written to `doc/estimator_study.txt`), `make sizing` (the op-amp sizing study, below), `make clean`. CI runs `.ci/run`, which is `make test`, then `make signoff`, then prints `signoff/pending`.
 
 ## Tools it needs
 
@@ -56,9 +56,9 @@ PostgreSQL needs the `psycopg2` package in the venv, which we do not install by 
 
 | path | contents |
 | --- | --- |
-| `north_shuffle/layout/` | rule table, fingered MOS devices, interdigitated pairs and mirrors, MIM unit and unit arrays, guard rings and the isolated p-well |
-| `north_shuffle/checks/` | the guard-ring check |
-| `north_shuffle/model/` | Table 1, equations (2) to (6), the estimator and its study |
+| `north_shuffle/layout/` | rule table, fingered MOS devices, interdigitated pairs and mirrors, MIM unit, unit arrays and common-centroid arrays with dummies, guard rings and the isolated p-well |
+| `north_shuffle/checks/` | the guard-ring check and the Delta check |
+| `north_shuffle/model/` | Table 1, equations (2) to (6), the estimator and its study, and the reader of capacitor weights from an extracted netlist |
 | `cells/` | one generator for each cell; `make` writes `build/gds/CELL.gds` |
 | `netlist/` | SPICE schematics, written apart from the layout |
 | `benches/` | ngspice decks that signoff runs |
