@@ -168,8 +168,9 @@ class CentroidArray:
     no strap of the summing node crosses it.
 
     Pins: one per unit on met1 (its rail), top (met4, the summing node) and dummy (met3,
-    the shield's left side). sub_units lists (unit, capm box) and dummies the dummies' capm
-    boxes; spice() gives the units' sub-units as SPICE lines.
+    the shield's left side). boxes maps each place of the core to its sub-unit's capm box,
+    sub_units lists them as (unit, capm box) and dummies lists the dummies' capm boxes;
+    spice() gives the units' sub-units as SPICE lines.
     """
 
     def __init__(self, units, per_unit, size, placement=None, name=None):
@@ -196,6 +197,11 @@ class CentroidArray:
         self._draw()
         self.bbox = bounds(self.cell)
 
+    @property
+    def sub_units(self):
+        """(unit, capm box) of every unit sub-unit, row by row from the bottom."""
+        return [(self.placement[place], box) for place, box in self.boxes.items()]
+
     def site(self, row, column):
         """The centre of the place at (row, column) of the ring's grid, the core from (1, 1)."""
         return column * self.pitch, row * self.pitch
@@ -211,7 +217,7 @@ class CentroidArray:
         rows, columns = self.rows + 2, self.columns + 2
 
         # sub-units and dummies, each on a plate with a margin
-        self.sub_units, self.dummies, self.boxes = [], [], {}
+        self.dummies, self.boxes = [], {}
         for row in range(rows):
             for column in range(columns):
                 box = self.capm(row, column, self.size)
@@ -222,7 +228,6 @@ class CentroidArray:
                     self._dummy(box, row, column)
                     self.dummies.append(box)
                 else:
-                    self.sub_units.append((unit, box))
                     self.boxes[(row - 1, column - 1)] = box
 
         # shield mesh: a strip in the middle of every street and round the outside
