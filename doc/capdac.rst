@@ -156,7 +156,7 @@ has 23.59 fF more, 17.76 fF to DUM and 5.84 fF to the substrate, and each
 bottom plate about 83.5 fF to DUM and 5.5 fF to the substrate, which loads the
 switches but is no part of the weight. Each pair of units couples by 1.88 fF.
 
-The check with ``--corner low`` and ``--corner high`` on the same netlist gives
+The check with ``--corner low`` and ``--corner high`` on that run's netlist gives
 0.000529 % and 0.000411 %: a capacitor corner scales every MIM alike and moves
 the Deltas only through the couplings' share of each weight.
 

@@ -62,8 +62,12 @@ class Extraction(NamedTuple):
     units: tuple
     mim_ff: tuple
     coupling_ff: tuple
-    weights_ff: tuple
     summing_other_ff: float
+
+    @property
+    def weights_ff(self):
+        """Each unit's MIM plus its coupling to the summing net"""
+        return tuple(mim + coupling for mim, coupling in zip(self.mim_ff, self.coupling_ff))
 
 
 class Mim(NamedTuple):
@@ -263,5 +267,4 @@ def unit_weights(path, units=UNITS, summing=SUMMING, tie=TIE, corner="nom"):
         else:
             other += farads * 1e15
 
-    weights = tuple(a + b for a, b in zip(capacitance, coupling))
-    return Extraction(cell, units, tuple(capacitance), tuple(coupling), weights, other)
+    return Extraction(cell, units, tuple(capacitance), tuple(coupling), other)
