@@ -258,6 +258,6 @@ the new ``delta`` bench's five runs took about a second. Commit 8515dc7, run
 under ``taskset -c 2,3`` from 7 minutes into the first run, so that the two
 shared the machine for 21 minutes, took 1765 s. The benches took 2708 s at
 issue 8's landing and are the same but for ``delta``, so we take the drop to
-be the machine's; we did not trace it further. The last run of the issue, of
-commit fec319c under ``taskset -c 0,1`` with nothing else running, took 1351 s
-(22.5 min), the benches 1243 s of it.
+be the machine's; we did not trace it further. Two later runs under ``taskset -c 0,1``
+with nothing else running took 1351 s for commit fec319c (benches 1243 s) and
+1207 s for commit 4d28344 (benches 1105 s).
