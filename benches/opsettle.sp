@@ -1,8 +1,9 @@
 * op-amp settling on the stage's two sequences: -0.38 then +0.38 V, +0.60 then -0.60 V
 * The stage around the op-amp is ideal switches with the bootstrapped switch's on-resistance at the
-* slow corner. The DAC plates float from phi2's rise until the levels arrive 3 ns later, and the next
-* stage's 0.5 pF keeps its charge outside phi2, while the outputs are shorted in phi1.
-.param cu=350f cpar=190f cslice=0.12p cnext=0.5p ron=340 rref=25 vcm=0.55 vrefp=0.85 vrefn=0.25
+* slow corner. The flash decides in the gap before phi2, so the DAC levels reach the plates 0.5 ns
+* after phi2's rise, the switches' turn-on. The next stage's 0.5 pF keeps its charge outside phi2,
+* and the outputs are shorted in phi1. Units and parasitics as in benches/opamp.sp.
+.param nsub=4 side=9.19 cpar=75f cslice=0.21p cnext=0.5p ron=340 rref=25 vcm=0.55 vrefp=0.85 vrefn=0.25
 
 vdd vdd 0 {vdd}
 vcmsrc vcm 0 {vcm}
@@ -10,12 +11,13 @@ vdb vdb 0 {vdd}
 ibsrc vdb ibias {ibias}
 xop inp inn outp outn vcmi vcm ibias vdd 0 opamp
 
-* clock: phi1e opens 0.5 ns before phi1, DAC levels 3 ns after phi2 rises
+* clock of the plan: phi1 falls at 20.5 ns, phi1e 0.5 ns before it, phi2 rises after the 3.8 ns gap
+* at 24.3 ns and falls at 48.8 ns, 1.2 ns before the next phi1; DAC levels 0.5 ns after phi2 rises
 .model swm sw vt=0.6 vh=0.05 ron={ron} roff=1e12
-vphi1 phi1 0 pulse(0 1.2 0 0.1n 0.1n 23.9n 50n)
-vphi1e phi1e 0 pulse(0 1.2 0 0.1n 0.1n 23.4n 50n)
-vphi2 phi2 0 pulse(0 1.2 25n 0.1n 0.1n 23.9n 50n)
-vdac dac 0 pulse(0 1.2 28n 0.1n 0.1n 20.9n 50n)
+vphi1 phi1 0 pulse(0 1.2 0 0.1n 0.1n 20.4n 50n)
+vphi1e phi1e 0 pulse(0 1.2 0 0.1n 0.1n 19.9n 50n)
+vphi2 phi2 0 pulse(0 1.2 24.3n 0.1n 0.1n 24.4n 50n)
+vdac dac 0 pulse(0 1.2 24.8n 0.1n 0.1n 23.9n 50n)
 
 * inputs and codes of the four conversions: -0.38 V (-3), +0.38 V (+3), +0.60 V (+3), -0.60 V (-3)
 vinp vinp 0 pwl(0 {vcm-0.19} 49.9n {vcm-0.19} 50n {vcm+0.19} 99.9n {vcm+0.19} 100n {vcm+0.3} 149.9n {vcm+0.3} 150n {vcm-0.3})
@@ -42,10 +44,10 @@ sfp b1p outp phi2 0 swm
 s2dp b2p dp dac 0 swm
 s3dp b3p dp dac 0 swm
 s4dp b4p dp dac 0 swm
-c1p b1p sump {cu}
-c2p b2p sump {cu}
-c3p b3p sump {cu}
-c4p b4p sump {cu}
+xc1p sump b1p sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
+xc2p sump b2p sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
+xc3p sump b3p sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
+xc4p sump b4p sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
 stp sump vcmi phi1e 0 swm
 cpp sump 0 {cpar}
 vmp sump inn 0
@@ -59,10 +61,10 @@ sfn b1n outn phi2 0 swm
 s2dn b2n dn dac 0 swm
 s3dn b3n dn dac 0 swm
 s4dn b4n dn dac 0 swm
-c1n b1n sumn {cu}
-c2n b2n sumn {cu}
-c3n b3n sumn {cu}
-c4n b4n sumn {cu}
+xc1n sumn b1n sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
+xc2n sumn b2n sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
+xc3n sumn b3n sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
+xc4n sumn b4n sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={nsub}
 stn sumn vcmi phi1e 0 swm
 cpn sumn 0 {cpar}
 vmn sumn inp 0
@@ -86,29 +88,29 @@ echo "tran_points = $&tran_points"
 * residue on the load at the end of each phi2; a band of 0.1 % of the step from the
 * previous residue; the last time the residue leaves it, from phi2's rise
 let res = v(lp) - v(ln)
-meas tran fin0 find res at=48.9n
-meas tran fin1 find res at=98.9n
-meas tran fin2 find res at=148.9n
-meas tran fin3 find res at=198.9n
+meas tran fin0 find res at=48.7n
+meas tran fin1 find res at=98.7n
+meas tran fin2 find res at=148.7n
+meas tran fin3 find res at=198.7n
 let err1 = abs(res - fin1)
 let band1 = 1e-3 * abs(fin1 - fin0)
 let err3 = abs(res - fin3)
 let band3 = 1e-3 * abs(fin3 - fin2)
 * A residue that still moves by more than its band in the last nanosecond of phi2 has not
-* settled; it is printed as the whole phase, 23.9 ns.
-meas tran pre1 find res at=97.9n
-meas tran pre3 find res at=197.9n
+* settled; it is printed as the whole phase, 24.5 ns.
+meas tran pre1 find res at=97.7n
+meas tran pre3 find res at=197.7n
 if abs(fin1 - pre1) gt band1
-  let settle1 = 23.9
+  let settle1 = 24.5
 else
-  meas tran last1 when err1=band1 cross=last from=75n to=98.9n
-  let settle1 = (last1 - 75n) * 1e9
+  meas tran last1 when err1=band1 cross=last from=74.3n to=98.7n
+  let settle1 = (last1 - 74.3n) * 1e9
 end
 if abs(fin3 - pre3) gt band3
-  let settle3 = 23.9
+  let settle3 = 24.5
 else
-  meas tran last3 when err3=band3 cross=last from=175n to=198.9n
-  let settle3 = (last3 - 175n) * 1e9
+  meas tran last3 when err3=band3 cross=last from=174.3n to=198.7n
+  let settle3 = (last3 - 174.3n) * 1e9
 end
 echo "residue_v = $&fin0"
 echo "residue_v = $&fin1"

@@ -8,15 +8,16 @@ from north_shuffle.layout.centroid import DUMMY, TOP, CentroidArray
 from north_shuffle.layout.shapes import label, place, write_gds
 
 UNITS = ("C1", "C2", "C3", "C4")
-PER_UNIT = 2
+# 700 fF a unit
+PER_UNIT = 4
 # 175 fF at typical, from the kit's cap_mim_m3_1 model
 SIZE = 9.19
 PORTS = {TOP: "SUM", DUMMY: "DUM", "C1": "B1", "C2": "B2", "C3": "B3", "C4": "B4"}
 
 
-def build():
+def build(per_unit=PER_UNIT):
     cell = gdstk.Cell("capdac")
-    array = CentroidArray(UNITS, PER_UNIT, SIZE, name="capdac_array")
+    array = CentroidArray(UNITS, per_unit, SIZE, name="capdac_array")
     placed = place(cell, array, 0, 0)
     for pin, port in PORTS.items():
         label(cell, port, placed.pins[pin])

@@ -11,17 +11,19 @@ and predictable (architecture plan, "Budgets", capacitor matching; design
 review, R7), so the array is drawn in common centroid with a ring of dummies,
 and its weights are read back from the extracted netlist into the model.
 
-Each unit is two cap_mim_m3_1 sub-units of 9.19 um a side, 174.5 fF each in the
-kit's continuous model at nominal (2.00 fF/um2 over (9.19 + 0.15) um squared),
-349 fF a unit. The plan's 700 fF unit of four sub-units is the next issue's
-change; the generator takes the sub-units per unit as a parameter. The N side
-is the same cell mirrored in the stage, so there is no second generator.
+Each unit is the plan's 700 fF unit capacitor: four cap_mim_m3_1 sub-units of
+9.19 um a side, 174.5 fF each in the kit's continuous model at nominal
+(2.00 fF/um2 over (9.19 + 0.15) um squared), 697.9 fF a unit. The generator
+takes the sub-units per unit as a parameter (``build(per_unit=4)``, the
+default); with two it still draws the earlier 349 fF array, which is no longer
+signed off. The N side is the same cell mirrored in the stage, so there is no
+second generator.
 
 The schematic is ``netlist/capdac.spice``, written apart from the layout, with
-the sixteen dummies as one shorted MIM of m=16. The generator is
-``cells/capdac.py``, built on the library's primitive ``CentroidArray``
-(``north_shuffle/layout/centroid.py``). ``doc/capdac.png`` is the built cell
-(``make picture``).
+the sixteen unit sub-units XC1A to XC4D and the twenty dummies as one shorted
+MIM of m=20. The generator is ``cells/capdac.py``, built on the library's
+primitive ``CentroidArray`` (``north_shuffle/layout/centroid.py``).
+``doc/capdac.png`` is the built cell (``make picture``).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -43,20 +45,46 @@ the sixteen dummies as one shorted MIM of m=16. The generator is
 Placement
 ~~~~~~~~~
 
-The eight sub-units fill a 2 x 4 core inside a ring of sixteen dummies. Places
-are taken in pairs mirrored through the centre, so every unit's centroid is the
-array's centre; C1 and C2 take the two inner pairs and C3 and C4 the two outer
-ones, so Delta2 and Delta3 each compare like with like. Top row first:
+The sixteen sub-units fill a 4 x 4 core inside a ring of twenty dummies. Places
+are taken in pairs mirrored through the centre, from the centre out, so every
+unit's centroid is the array's centre. C1 and C2 take the two pairs of the
+inner ring and then the corners, C3 and C4 the four pairs of the edges. Top row
+first:
 
 .. code-block:: text
 
    D  D  D  D  D  D
+   D  C1 C3 C4 C2 D
    D  C4 C2 C1 C3 D
    D  C3 C1 C2 C4 D
+   D  C2 C4 C3 C1 D
    D  D  D  D  D  D
 
-With four sub-units a unit the same rule gives a 4 x 4 core in which no two
-sub-units of one unit share an edge (``tests/test_centroid.py``).
+Every row and every column holds each unit once, and no two sub-units of one
+unit share an edge. Each unit has four of its sides on each other unit and four
+on the dummy ring. The only contact within a unit is at the centre, where a
+mirrored pair of the inner ring is two places corner to corner, so C1 and C2
+each touch themselves there once. A search of every common-centroid 4 x 4
+placement without a shared edge finds none with fewer such touches. C1 and C2
+(centre and corners) and C3 and C4 (edges) have the same sum of squared
+distances from the centre, 10 pitches squared each, so neither a linear nor a
+radial gradient moves a Delta. A gradient that rises along one diagonal and
+falls along the other would still move C1 against C2. ``tests/test_centroid.py``
+holds all of this but that last gradient.
+
+.. list-table:: Array
+   :header-rows: 1
+
+   * - item
+     - value
+   * - unit sub-units
+     - 16, four a unit, 9.19 um a side
+   * - dummies
+     - 20, the same size
+   * - pitch of the places
+     - 13.45 um
+   * - cell
+     - 81.7 x 87.4 um (7,139 um2)
 
 Wiring
 ~~~~~~
@@ -120,10 +148,12 @@ couplings. It is the signoff bench ``delta``, a command on the extracted
 Results
 -------
 
-The figures below are from the sign-off of the clean-clone CI run of commit
-48aac83 (``build/signoff/mdac/netlists/capdac.spice`` and the bench's
-figures). DRC, LVS (9 devices and 6 ports) and extraction pass. The cell is
-81.7 x 60.5 um (4,942 um2) with 561 fF of extracted wiring.
+The figures below are from the extraction of the working tree on top of commit
+0039cf8, which is not committed yet: ``signoff run signoff/mdac.toml --only
+drc,lvs,pex`` and ``signoff extract`` in a scratch copy of the project, and the
+Delta check on the extracted netlist. No clean-clone CI run of this array has
+been made. DRC, LVS (17 devices and 6 ports) and extraction pass. The cell is
+81.7 x 87.4 um (7,139 um2 in LVS) with 843 fF of extracted wiring.
 
 .. list-table:: Extracted weights of ``capdac``
    :header-rows: 1
@@ -133,51 +163,87 @@ figures). DRC, LVS (9 devices and 6 ports) and extraction pass. The cell is
      - coupling to SUM (fF)
      - weight (fF)
    * - C1
-     - 348.942
-     - 16.8402
-     - 365.7826
+     - 697.885
+     - 33.6985
+     - 731.5833
    * - C2
-     - 348.942
-     - 16.8385
-     - 365.7809
+     - 697.885
+     - 33.6956
+     - 731.5804
    * - C3
-     - 348.942
-     - 16.8385
-     - 365.7809
+     - 697.885
+     - 33.6956
+     - 731.5804
    * - C4
-     - 348.942
-     - 16.8402
-     - 365.7826
+     - 697.885
+     - 33.6985
+     - 731.5833
 
-Delta1 is 0.000000 %, Delta2 0.000465 % and Delta3 -0.000465 %, so the row
-reads 0.000465 % against 0.5 %. The couplings differ by 0.0017 fF against
-0.17 fF: C1 and C4 sit at the core's corners and C2 and C3 in its middle. SUM
-has 23.59 fF more, 17.76 fF to DUM and 5.84 fF to the substrate, and each
-bottom plate about 83.5 fF to DUM and 5.5 fF to the substrate, which loads the
-switches but is no part of the weight. Each pair of units couples by 1.88 fF.
+Delta1 is 0.000000 %, Delta2 0.000396 % and Delta3 -0.000396 %, so the row
+reads 0.000396 % against 0.5 %. The couplings differ by 0.0029 fF against
+0.17 fF. They pair C1 with C4 and C2 with C3 as the met2 tracks do (B1 and B4
+outermost under each column, B2 and B3 next to the middle), not as the
+placement does. SUM has 45.41 fF more, 33.29 fF to DUM and 12.12 fF to the
+substrate.
 
-The check with ``--corner low`` and ``--corner high`` on that run's netlist gives
-0.000529 % and 0.000411 %: a capacitor corner scales every MIM alike and moves
-the Deltas only through the couplings' share of each weight.
+Each bottom plate carries about 137 fF to nodes other than SUM. It loads the
+switches and, when the unit is the feedback capacitor, the op-amp's output, but
+it is no part of the weight.
+
+.. list-table:: Extracted capacitance of each bottom-plate net to everything but SUM
+   :header-rows: 1
+
+   * - net
+     - to DUM (fF)
+     - to the substrate (fF)
+     - to the other three B nets (fF)
+     - total (fF)
+   * - B1
+     - 117.70
+     - 8.64
+     - 10.49
+     - 136.83
+   * - B2
+     - 117.54
+     - 8.64
+     - 10.49
+     - 136.67
+   * - B3
+     - 117.46
+     - 8.64
+     - 10.49
+     - 136.59
+   * - B4
+     - 117.42
+     - 8.64
+     - 10.49
+     - 136.55
+
+Each pair of B nets couples by 3.50 fF. The check with ``--corner low`` and
+``--corner high`` on the same netlist gives 0.000452 % and 0.000350 %: a
+capacitor corner scales every MIM alike and moves the Deltas only through the
+couplings' share of each weight.
 
 Faults
 ~~~~~~
 
 Both faults of R7 are planted in every sign-off run, each a patch in
-``tests/faults/`` whose first lines say it is a deliberate test bug. In the
-same CI run:
+``tests/faults/`` whose first lines say it is a deliberate test bug. We ran
+``signoff run signoff/mdac.toml --only faults`` on the same working tree in a
+scratch copy, and all four planted faults were caught.
 
-- ``c1_layout`` draws C1's sub-units 9.64 um a side in the layout only (10 %
-  more area). LVS refuses the match: XC1A has an area of 168.91 um2 in the
-  schematic and 185.86 um2 in the layout.
+- ``c1_layout`` draws C1's four sub-units 9.64 um a side in the layout only
+  (10 % more area). LVS refuses the match: XC1A, with its three parallel
+  sub-units merged into it, has an area of 337.82 um2 in the schematic and
+  371.72 um2 in the layout.
 - ``c1_both`` does the same in layout and schematic, so LVS passes, and the
-  ``delta`` row fails at 9.60 %.
+  ``delta`` row fails at 9.60 % (Delta1 9.6035 %, Delta2 9.6034 %).
 
 The plan expected about 9.8 % for the second. Our 9.60 % is lower for two
 reasons: the model's 0.15 um edge bias turns 10.0 % more drawn area into 9.87 %
-more capacitance ((9.79 / 9.34) squared), and the 16.8 fF of coupling in each
-weight grows by less than that. Weights of 1.1 : 1 : 1 : 1 would give
-9.76 % (``tests/test_delta_check.py``).
+more capacitance ((9.79 / 9.34) squared), and the coupling in C1's weight grows
+by less than that, from 33.70 to 36.76 fF. Weights of 1.1 : 1 : 1 : 1 would
+give 9.76 % (``tests/test_delta_check.py``).
 
 Coupling against the kit's tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -190,10 +256,10 @@ top plate over the capm as metal4 over metal3, 84.456 um2, and the two stubs
 over the margin, 0.43 um2: 7.133 fF. The fringe of the met4 edges that lie over
 the margin (the plate's 36.76 um less the two stubs' 1.0 um, and the stubs'
 sides, 1.72 um) falls on a margin of d = 0.43 um, of which we take the share
-(2 / pi) atan(d / 0.39 um) = 0.531 of the table's edge value: 1.404 fF. Two
-sub-units give 17.07 fF against 16.84 fF extracted, 1.4 % apart; without any
-fringe the hand figure would be 14.27 fF, and with the whole edge value
-19.55 fF.
+(2 / pi) atan(d / 0.39 um) = 0.531 of the table's edge value: 1.404 fF. Four
+sub-units give 34.15 fF against 33.70 fF extracted, 1.3 % apart; without any
+fringe the hand figure would be 28.53 fF, and with the whole edge value
+39.10 fF.
 
 The first term is an artefact of the extraction, not a coupling: where the capm
 lies between them, met4 and met3 are the MIM's own plates, and the model
@@ -206,8 +272,9 @@ plus extracted coupling, as the plan defines it, and name the artefact here.
 What is not covered
 -------------------
 
-- The 700 fF unit (four sub-units, 4 x 4 core) builds, but its DRC, LVS and
-  extraction are not run in CI; that is the next issue.
+- The figures above come from a scratch copy of the working tree, not from a
+  clean-clone CI run, and the whole sign-off (``make signoff``) was not run on
+  this array.
 - Mismatch: the kit's continuous model carries a MIM mismatch term, and no
   Monte Carlo of the weights was run. The Delta row judges the nominal
   extraction only.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This is our table of the findings R1 to R18 and what we do about each. The
+This is our table of the findings R1 to R24 and what we do about each. The
 review itself is the design review of the MDAC stage plan in the shared plan,
 beside the architecture plan, and no specification row was eased to answer any
 finding. Corner names are those of the locked limits (tt, ss_cold_low,
@@ -11,8 +11,10 @@ corners we will run once outside CI, as the architecture plan lists them.
 So far we have built the bootstrapped switch (issue 2) and the flash
 comparator with its two threshold variants (issue 4), sized the op-amp's
 schematic in a multi-corner study (issue 8), which covers R14 to R18 in part,
-and built the capacitor array with the extraction reader, the Delta check and
-both faults of R7 (issue 9). Build steps are those of the plan's present
+built the capacitor array with the extraction reader, the Delta check and
+both faults of R7 (issue 9), and moved the stage to the budget of R19 to R24:
+700 fF units, the DAC levels at phi2's rise, the noise budget as code and the
+op-amp's noise and headroom rows (issue 14, ``doc/stage_budget.rst``). Build steps are those of the plan's present
 order. The comparator's offset
 bench covers R5 and R6, and its clear in phi1 and decided flag are the
 comparator's half of R4. R10 gets the CI time measured with each landing. Every
@@ -264,6 +266,88 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        and the CI run of commit 552879b) does not settle the first sequence
        within phi2 at any corner (23.9 ns printed) and is
        pending; the stage bench on the extracted stage is not written yet.
+       Since issue 14 the benches carry 0.21 pF on each output, of which
+       137 fF is the extracted bottom plate of a 700 fF unit, and the DAC
+       levels at 0.5 ns; the first sequence then settles in 13.6 to 21.4 ns
+       and the second at no corner (``doc/stage_budget.rst``).
+   * - R19
+     - blocker
+     - With 350 fF units the sampled noise alone takes 100 to 106 uVrms at
+       ff_hot_high, and with the measured alpha and delta of the study's
+       candidates the noise sum, 80 MHz and 1.0 mA cannot hold together.
+     - 700 fF units, the flash deciding before phi2 so that the DAC levels
+       arrive at phi2's rise, the op-amp's noise and margin rows, and an
+       op-amp designed for a low alpha / delta.
+     - ``capdac`` at four 175 fF sub-units a unit; both op-amp benches with
+       those units and the DAC levels at 0.5 ns; the noise table by unit size
+       and alpha and delta of the committed sizing at every corner
+       (``doc/stage_budget.rst``, on the working tree of issue 14): alpha 3.30
+       at ff_hot_high and 12 uA over delta 0.605 at ss_hot_low and 8 uA is
+       5.45. The rows ``opamp_noise``, ``opamp_pair_margin``,
+       ``opamp_tail_margin`` and ``opamp_vocm`` are judged on the schematic in
+       every CI run; the noise sum is pending at 172.5 uVrms.
+   * - R19a
+     - major
+     - A class-AB probe on the revised benches met the noise sum and margins
+       but reached 49.9 MHz and drew 1.35 mA; its alpha / delta was 6.7
+       against about 3.2 needed.
+     - The redesign works on delta, the output stage's and Rz's noise, and a
+       Cc that does not follow the MIM corners; rows that three recorded
+       attempts miss stand unmet with their figures.
+     - Not yet run. The op-amp redesign, build step 7, against the ratio
+       measured here.
+   * - R20
+     - major
+     - The noise table used nominal MIM capacitance and a fixed Cin, where the
+       lines are judged at different corners and Cin grows with gm1.
+     - The budget is worked at the corner where each line is judged, Cin from
+       gm1 and the pair's fT, the pair's L the shortest that holds the gain.
+     - ``north_shuffle/model/budget.py`` and ``tests/test_budget.py`` (a hand
+       point at 700 fF, each line just past, the solver against a hand
+       iteration); its table and self-consistent points in
+       ``doc/stage_budget.rst``: at 700 fF and alpha / delta 4 the floor is
+       1.88 mS with a MOS Cc at L = 0.35 um, 3.98 mS with a MIM Cc at 0.5 um.
+   * - R21
+     - major
+     - With alpha / delta of 5 the input pair alone draws 0.87 mA at 12 uA,
+       and Miller compensation needs a second stage of about 1 GHz fT, so the
+       1.0 mA line cannot hold.
+     - Alpha / delta of 4 or less, compensation through the cascode node
+       where its pole allows, a class-AB second stage, the reserve kept.
+     - Not yet run. The op-amp redesign, build step 7, with its current and
+       phase-margin rows and a budget of every current term.
+   * - R22
+     - major
+     - A class-AB level-shift capacitor refreshed from the first stage's
+       output in phi1 stores A1 times the op-amp's offset and scales one
+       half's output current by up to 6.3 times.
+     - The capacitor is charged in phi1 between two replica bias levels and
+       connected at phi2.
+     - Not yet run. The op-amp redesign, build step 7: its settling and loop
+       gain with +-2 mV of input offset and its quiescent current against a
+       hand calculation.
+   * - R23
+     - major
+     - CI does not fit: a stage period with six comparators costs at least
+       19 s, the stage's short form about 17 minutes, and the offset benches
+       2,260 s.
+     - The offset benches get 10 minutes on two cores and CI's budget is split
+       per bench; the stage bench is sized from one timed extracted period.
+     - The CI time of each landing in the design notes (this issue's in
+       ``doc/stage_budget.rst``); the offset search of the comparator repairs,
+       build step 8, is not yet written.
+   * - R24
+     - minor
+     - Rule 3 had the flash take its thresholds at phi2, which put the DAC
+       levels about 3 ns late, and rule 4 named a PMOS error amplifier where
+       an NMOS pair with a divider towards ground is cut off cold.
+     - The comparators take their thresholds from phi1's fall; the error
+       amplifier stays saturated at every corner, an NMOS pair's divider
+       towards VDD.
+     - The op-amp's settling bench on the new phases and the ``opamp_vocm``
+       row at every level and corner (19.0 mV at the most on the committed
+       sizing, on the working tree of issue 14). The comparator's bench clock
+       in the stage's phases comes with the comparator repairs, build step 8.
 
 Cases from the second review
 ----------------------------

@@ -90,12 +90,18 @@ attempts").
 Benches
 -------
 
-Both benches put the op-amp in the stage's hold phase: Cf = 350 fF from each
-output to its summing node, three 350 fF capacitors from the summing node to
-the DAC levels, 190 fF of summing-node parasitic, 0.5 pF of next-stage load and
-0.12 pF of slice parasitic on each output, and 340 ohm (``bootstrap``'s
-on-resistance at the slow corner) in every switch path (R18). The capacitors,
-resistors and switches are ideal in the benches only.
+Both benches put the op-amp in the stage's hold phase. The study's three
+attempts ran them as they stood then: Cf = 350 fF from each output to its
+summing node, three 350 fF capacitors from the summing node to the DAC levels,
+190 fF of summing-node parasitic, 0.5 pF of next-stage load and 0.12 pF of
+slice parasitic on each output, and 340 ohm (``bootstrap``'s on-resistance at
+the slow corner) in every switch path (R18). Since the stage budget of issue 14
+the units are four cap_mim_m3_1 sub-units of 9.19 um (700 fF), the parasitics
+follow the extracted ``capdac`` (75 fF and 0.21 pF), the DAC levels arrive
+0.5 ns after phi2's rise on the plan's new phases, and the hold bench prints
+the margins, the common-mode error at each level, alpha and delta as well
+(``doc/stage_budget.rst``). Resistors and switches are ideal in the benches
+only.
 
 ``benches/opamp.sp`` holds each summing node at DC through 1 Gohm from a servo
 that sets the differential output, and measures:
@@ -130,14 +136,16 @@ that sets the differential output, and measures:
 and +0.60 V then -0.60 V, with ideal switches: the bottom plates sample the
 input in phi1 while the top plates sit at VCMI, phi1e opens first, the
 feedback capacitor closes in phi2 and the three DAC plates float until their
-levels arrive 3 ns later. The outputs are shorted in phi1, and the 0.5 pF load
+levels arrive, 3 ns later in the study's attempts and 0.5 ns later since
+issue 14. The outputs are shorted in phi1, and the 0.5 pF load
 keeps its charge between its phi2 windows. ``settle_ns`` is the last time the
 residue on the load leaves a band of 0.1 % of its step from the previous
 residue, counted from phi2's rise.
 
-The study adds the operating-point figures to the first bench: the input pair's
-and the tail's source-drain voltage less Vdsat, and the pair's inversion
-coefficient from gm / Id with n = 1 + gmbs / gm (EKV).
+The study adds the pair's inversion coefficient from gm / Id with
+n = 1 + gmbs / gm (EKV) to the first bench; the input pair's and the tail's
+source-drain voltage less Vdsat were the study's own figures too, and are the
+bench's since issue 14.
 
 The study
 ---------
@@ -179,25 +187,28 @@ comparable:
      - ff_hot_high and ff_cold_high, 12 uA
    * - noise sum
      - at most 142 uVrms
-     - ff_hot_high, 8 and 12 uA
+     - ff_hot_high, 8 and 12 uA (all six since issue 14)
    * - input pair Vsd - Vdsat
      - at least 0.1 V
-     - ss_hot_low, ff_hot_high, ff_hot_low, 8 and 12 uA
+     - ss_hot_low, ff_hot_high, ff_hot_low, 8 and 12 uA (all six since
+       issue 14)
    * - tail Vsd - Vdsat
      - at least 0.1 V
-     - ss_cold_low, 8 and 12 uA
+     - ss_cold_low, 8 and 12 uA (all six since issue 14)
    * - input pair inversion coefficient
      - at least 3
      - ss_hot_low, 8 uA
    * - output common mode
-     - within 30 mV of 0.55 V (our own line)
+     - within 30 mV of 0.55 V (our own line), at zero output in the study's
+       attempts and at each of the nine levels since issue 14
      - all six, 8 and 12 uA
 
 A run whose ngspice crashes, whose output lacks a figure or has one that is not
 a finite number, or whose transient passes 200,000 points, makes every
 constraint it feeds violated by 1000, and the objective the worst seen plus
 1000. The settling bench prints a residue that is still outside its band at the
-end of phi2 as the whole phase, 23.9 ns, which fails the line. ``--storage``
+end of phi2 as the whole phase, 23.9 ns in the study's attempts and 24.5 ns on
+the phases of issue 14, which fails the line. ``--storage``
 takes any Optuna storage, so several workers can share one study; a test runs
 two worker processes on one SQLite file and checks that the 12 trials are each
 run once.
@@ -315,6 +326,20 @@ beta is 0.196 to 0.204 with the op-amp's input capacitance of 129 to 192 fF
 (CI run of commit 552879b). That run's signoff, with the opamp rows on the
 schematic, reads the same as the study: 56.9 dB at ss_hot_low and 12 uA, 33.3 MHz at
 ss_hot_low and 8 uA, 23.9 ns at tt.
+
+Alpha and delta
+---------------
+
+``python -m north_shuffle.sizing.chosen`` runs the chosen sizing on both
+benches at the six study corners and both biases, one line a corner and bias
+with the figures of its rows, alpha and delta, gm1 and Cc
+(``doc/opamp/chosen_corners.txt``, on the benches of issue 14). The study's
+figures (``figures.py``) and its tables carry alpha and delta too, so that the
+redesign's trials are judged by them. ``doc/stage_budget.rst`` gives them in a
+table: alpha 2.90 to 3.48, delta 0.533 to 0.741, and 3.30 / 0.605 = 5.45 for
+alpha at ff_hot_high and 12 uA over delta at ss_hot_low and 8 uA.
+
+.. literalinclude:: opamp/chosen_corners.txt
 
 The W/2 variant
 ---------------

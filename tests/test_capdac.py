@@ -12,6 +12,7 @@ from cells import capdac
 from north_shuffle.layout.centroid import MARGIN, STRAP
 from north_shuffle.layout.shapes import write_gds
 from north_shuffle.model import unit_weights
+from tests.regions import region
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = ["SUM", "B1", "B2", "B3", "B4", "DUM"]
@@ -47,16 +48,22 @@ def schematic_mims():
     return re.findall(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+) m=(\d+)", text, re.M)
 
 
-def test_schematic_holds_two_sub_units_a_unit_and_the_dummies():
+def test_schematic_holds_four_sub_units_a_unit_and_the_dummies():
     mims = schematic_mims()
     for port in ("B1", "B2", "B3", "B4"):
         assert [(w, l, m) for top, bottom, w, l, m in mims if (top, bottom) == ("SUM", port)] == \
             [(f"{capdac.SIZE:g}", f"{capdac.SIZE:g}", "1")] * capdac.PER_UNIT
-    assert sum(int(m) for top, bottom, _w, _l, m in mims if top == bottom == "DUM") == 16
+    assert capdac.PER_UNIT == 4
+    assert sum(int(m) for top, bottom, _w, _l, m in mims if top == bottom == "DUM") == 20
 
 
 def test_every_port_is_labelled():
     assert sorted(label.text for label in capdac.build().labels) == sorted(PORTS)
+
+
+@pytest.mark.parametrize("per_unit, places", [(capdac.PER_UNIT, 6 * 6), (2, 4 * 6)])
+def test_generator_takes_the_sub_units_per_unit(per_unit, places):
+    assert region(capdac.build(per_unit), "capm").count() == places
 
 
 def test_sub_unit_is_175_ff_in_the_kit_model():
@@ -76,7 +83,7 @@ def test_coupling_of_one_unit_against_the_kit_tables(extracted):
     found = [float(value) * 1e15 for nets, value in
              re.findall(r"^C\S+ (\S+ \S+) (\S+)$", extracted, re.M) if set(nets.split()) == {"B1", "SUM"}]
     print(f"\nB1 to SUM: extracted {sum(found):.3f} fF, from the tables {hand:.3f} fF")
-    assert hand == pytest.approx(17.07, abs=0.01)
+    assert hand == pytest.approx(34.15, abs=0.01)
     assert sum(found) == pytest.approx(hand, rel=0.1)
 
 
@@ -86,9 +93,9 @@ def test_reader_takes_the_extracted_netlist(extracted, tmp_path):
     couplings = {nets: float(value) * 1e15 for nets, value in re.findall(r"^C\S+ (\S+ \S+) (\S+)$", extracted, re.M)}
     found = unit_weights(path)
 
-    # two sub-units of 2.00 fF/um2 x (9.19 + 0.15 um) squared, and each unit's coupling to SUM
+    # four sub-units of 2.00 fF/um2 x (9.19 + 0.15 um) squared, and each unit's coupling to SUM
     for port, weight in zip(("B1", "B2", "B3", "B4"), found.weights_ff):
         coupling = sum(value for nets, value in couplings.items() if set(nets.split()) == {port, "SUM"})
-        assert weight == pytest.approx(2 * 2.0 * 9.34 ** 2 + coupling, rel=1e-9)
+        assert weight == pytest.approx(4 * 2.0 * 9.34 ** 2 + coupling, rel=1e-9)
     assert found.summing_other_ff == pytest.approx(
         sum(value for nets, value in couplings.items() if "SUM" in nets.split() and not {"B1", "B2", "B3", "B4"} & set(nets.split())), rel=1e-9)

@@ -13,6 +13,7 @@ from tests.test_pair_primitives import Nets, flat, nm
 
 UNITS = ("C1", "C2", "C3", "C4")
 SIZE = 9.19
+PER_UNIT = capdac.PER_UNIT
 LAYERS = ("met1", "via", "met2", "via2", "met3", "via3", "met4", "capm")
 
 
@@ -102,7 +103,7 @@ def test_explicit_placement_is_kept():
 
 @pytest.fixture(scope="module")
 def drawn():
-    array = CentroidArray(UNITS, 2, SIZE)
+    array = CentroidArray(UNITS, PER_UNIT, SIZE)
     cell = flat(array)
     layers = {layer: region(cell, layer) for layer in LAYERS}
     units = joined([box for _, box in array.sub_units])
@@ -111,10 +112,10 @@ def drawn():
 
 def test_capdac_array_counts(drawn):
     array, layers, _, _ = drawn
-    assert (array.rows, array.columns) == (2, 4)
-    assert len(array.sub_units) == 8 and len(array.dummies) == 16
-    assert layers["capm"].count() == 24
-    assert sorted(unit for unit, _ in array.sub_units) == sorted(UNITS * 2)
+    assert (array.rows, array.columns) == (4, 4)
+    assert len(array.sub_units) == 16 and len(array.dummies) == 20
+    assert layers["capm"].count() == 36
+    assert sorted(unit for unit, _ in array.sub_units) == sorted(UNITS * 4)
 
 
 def test_capm_boxes_are_the_listed_sub_units_and_dummies(drawn):
@@ -133,7 +134,7 @@ def test_every_unit_is_centred_on_the_core(drawn):
     for unit in UNITS:
         centres = [layers["capm"].interacting(as_region(box)).bbox().center()
                    for name, box in array.sub_units if name == unit]
-        assert len(centres) == 2
+        assert len(centres) == PER_UNIT
         x, y = mean([(centre.x, centre.y) for centre in centres])
         assert abs(x - core.x) <= 1 and abs(y - core.y) <= 1, unit
 
@@ -171,7 +172,7 @@ def test_shield_keeps_off_the_unit_plates(drawn):
     shield = met3.interacting(as_region(array.pins[DUMMY].box))
     plates = met3.interacting(units)
 
-    assert shield.count() == 1 and plates.count() == 8
+    assert shield.count() == 1 and plates.count() == 16
     assert (dummies - shield).is_empty()
     assert (plates & shield).is_empty()
     assert shield.separation_check(plates, nm(rules.BOTTOM_PLATE_SPACE)).is_empty()
@@ -205,30 +206,30 @@ def test_every_unit_sub_unit_has_the_same_summing_met4_over_its_plate(drawn):
     # off the plates the net lies over the shield but for each stub's crossing of the capm.2b gap
     shield = layers["met3"].interacting(as_region(array.pins[DUMMY].box))
     bare = net - units.sized(nm(MARGIN)) - shield
-    assert bare.area() == 8 * 2 * nm(rules.BOTTOM_PLATE_SPACE) * nm(STRAP)
+    assert bare.area() == 16 * 2 * nm(rules.BOTTOM_PLATE_SPACE) * nm(STRAP)
 
 
-def test_four_sub_units_per_unit():
-    array = CentroidArray(UNITS, 4, SIZE)
-    assert (array.rows, array.columns) == (4, 4)
-    assert len(array.sub_units) == 16 and len(array.dummies) == 20
-    assert region(flat(array), "capm").count() == 36
+def test_two_sub_units_per_unit():
+    array = CentroidArray(UNITS, 2, SIZE)
+    assert (array.rows, array.columns) == (2, 4)
+    assert len(array.sub_units) == 8 and len(array.dummies) == 16
+    assert region(flat(array), "capm").count() == 24
 
 
 def test_pins_and_cell_names(drawn):
     array, _, _, _ = drawn
     assert {name: pin.layer for name, pin in array.pins.items()} == {
         TOP: "met4", DUMMY: "met3", "C1": "met1", "C2": "met1", "C3": "met1", "C4": "met1"}
-    assert array.cell.name == "centroid_C1_C2_C3_C4_x2_s9p19"
-    assert CentroidArray(UNITS, 2, SIZE, name="capdac_array").cell.name == "capdac_array"
+    assert array.cell.name == "centroid_C1_C2_C3_C4_x4_s9p19"
+    assert CentroidArray(UNITS, PER_UNIT, SIZE, name="capdac_array").cell.name == "capdac_array"
 
 
 def test_spice_lines(drawn):
     array, _, _, _ = drawn
     lines = array.spice("XC", "SUM", {unit: f"B{index}" for index, unit in enumerate(UNITS, 1)}, dummy="DUM")
     model = "sky130_fd_pr__cap_mim_m3_1 w=9.19 l=9.19 m=1"
-    assert lines[:3] == [f"XCC1_0 SUM B1 {model}", f"XCC1_1 SUM B1 {model}", f"XCC2_0 SUM B2 {model}"]
-    assert len(lines) == 24 and lines[-1] == f"XCdummy_15 DUM DUM {model}"
+    assert lines[:5] == [f"XCC1_{index} SUM B1 {model}" for index in range(4)] + [f"XCC2_0 SUM B2 {model}"]
+    assert len(lines) == 36 and lines[-1] == f"XCdummy_19 DUM DUM {model}"
     with pytest.raises(ValueError, match="nets must map each unit of C1, C2, C3, C4 to a net"):
         array.spice("XC", "SUM", {"C1": "B1"})
 
@@ -236,7 +237,7 @@ def test_spice_lines(drawn):
 def test_on_grid(drawn):
     array, _, _, _ = drawn
     assert_on_grid(flat(array))
-    assert_on_grid(CentroidArray(UNITS, 4, SIZE).cell)
+    assert_on_grid(CentroidArray(UNITS, 2, SIZE).cell)
     assert_on_grid(capdac.build())
 
 
@@ -252,3 +253,69 @@ def test_no_two_sub_units_of_a_unit_share_an_edge(per_unit):
     found = arrange(UNITS, per_unit)
     for (row, column), unit in found.items():
         assert found.get((row, column + 1)) != unit and found.get((row + 1, column)) != unit, (row, column)
+
+
+def test_every_unit_has_the_same_neighbours_at_its_sides():
+    # four sides of each unit on every other unit and on the dummy ring
+    found = arrange(UNITS, 4)
+    for unit in UNITS:
+        sides = {other: 0 for other in (*UNITS, DUMMY) if other != unit}
+        for (row, column), name in found.items():
+            if name == unit:
+                for step in ((0, 1), (0, -1), (1, 0), (-1, 0)):
+                    sides[found.get((row + step[0], column + step[1]), DUMMY)] += 1
+        assert sides == dict.fromkeys(sides, 4), unit
+
+
+def test_four_sub_units_touch_only_at_the_centre():
+    # A mirrored pair of the inner ring is two places corner to corner, so C1 and C2 each touch
+    # themselves once there. No common-centroid 4 x 4 placement does without such a touch.
+    found = arrange(UNITS, 4)
+    touching = sorted((unit, place, (place[0] + 1, place[1] + step)) for place, unit in found.items()
+                      for step in (-1, 1) if found.get((place[0] + 1, place[1] + step)) == unit)
+    assert touching == [("C1", (1, 1), (2, 2)), ("C2", (1, 2), (2, 1))]
+
+
+def test_four_sub_units_balance_corners_and_edges():
+    # C1 and C2 hold the inner places and the corners, C3 and C4 the edges. Their sums of squared
+    # distance from the centre are equal, so a radial gradient moves no Delta.
+    found = arrange(UNITS, 4)
+    spread = {unit: sum((row - 1.5) ** 2 + (column - 1.5) ** 2 for (row, column), name in found.items() if name == unit)
+              for unit in UNITS}
+    assert spread == dict.fromkeys(UNITS, 10.0)
+
+
+def test_no_common_centroid_four_by_four_touches_less():
+    # every 4 x 4 placement of four units four times, common centroid and with no shared edge
+    places = [(row, column) for row in range(4) for column in range(4)]
+    fewest, found = [], {}
+
+    def fill(index, counts):
+        if index == len(places):
+            if all(sum(row for (row, _), name in found.items() if name == unit) == 6 and
+                   sum(column for (_, column), name in found.items() if name == unit) == 6 for unit in range(4)):
+                fewest.append(sum(1 for (row, column), name in found.items() for step in (-1, 1)
+                                  if found.get((row + 1, column + step)) == name))
+            return
+        row, column = places[index]
+        for unit in range(4):
+            # units named in order of first use, so no placement is searched under other names
+            if counts[unit] == 4 or (unit and not counts[unit - 1]):
+                continue
+            if unit in (found.get((row - 1, column)), found.get((row, column - 1))):
+                continue
+            found[places[index]] = unit
+            counts[unit] += 1
+            fill(index + 1, counts)
+            counts[unit] -= 1
+            del found[places[index]]
+
+    fill(0, [0] * 4)
+    assert min(fewest) == 2
+
+
+def test_four_sub_units_put_each_unit_once_in_every_row_and_column():
+    found = arrange(UNITS, 4)
+    for index in range(4):
+        assert sorted(found[(index, column)] for column in range(4)) == list(UNITS)
+        assert sorted(found[(row, index)] for row in range(4)) == list(UNITS)

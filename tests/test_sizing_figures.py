@@ -76,12 +76,14 @@ EDGES = [
     ("current", ("ff_hot_high", "12u"), "idd_ma", 1.001, 1.0),
     ("current", ("ff_cold_high", "12u"), "idd_ma", 1.001, 1.0),
     ("noise", ("ff_hot_high", "8u"), "noise_uvrms", 142.01, 142.0),
+    ("noise", ("tt", "12u"), "noise_uvrms", 142.01, 142.0),
     ("pair margin", ("ss_hot_low", "12u"), "pair_margin_v", 0.099, 0.1),
-    ("pair margin", ("ff_hot_low", "8u"), "pair_margin_v", 0.099, 0.1),
+    ("pair margin", ("ff_cold_high", "8u"), "pair_margin_v", 0.099, 0.1),
     ("tail margin", ("ss_cold_low", "8u"), "tail_margin_v", 0.099, 0.1),
+    ("tail margin", ("ff_hot_high", "12u"), "tail_margin_v", 0.099, 0.1),
     ("inversion", ("ss_hot_low", "8u"), "pair_ic", 2.99, 3.0),
-    ("output common mode", ("ff_hot_low", "12u"), "vocm_v", 0.581, 0.58),
-    ("output common mode", ("tt", "8u"), "vocm_v", 0.519, 0.52),
+    ("output common mode", ("ff_hot_low", "12u"), "vocm_error_mv", 30.01, 30.0),
+    ("output common mode", ("tt", "8u"), "vocm_error_mv", 30.01, 30.0),
 ]
 
 
@@ -90,6 +92,8 @@ def change(figure, value):
         return {"gain_db": [value] + GOOD["gain_db"][1:]}
     if figure == "settle_ns":
         return {"settle_ns": [10.0, value]}
+    if figure == "vocm_error_mv":
+        return {"vocm_error_mv": GOOD["vocm_error_mv"][:4] + [value] + GOOD["vocm_error_mv"][5:]}
     return {figure: [value]}
 
 
@@ -108,9 +112,9 @@ def test_just_past_the_limit_fails_and_at_it_passes(name, place, figure, failing
 
 
 def test_violation_is_the_miss_over_the_limit():
-    verdict = judge(results({("tt", "8u"): {"crossover_mhz": [60.0]}, ("ff_hot_low", "12u"): {"vocm_v": [0.61]}}), CORNERS)
+    verdict = judge(results({("tt", "8u"): {"crossover_mhz": [60.0]}, ("ff_hot_low", "12u"): change("vocm_error_mv", 60.0)}), CORNERS)
     assert verdict.constraints[index("crossover")] == pytest.approx(20 / 80)
-    assert verdict.constraints[index("output common mode")] == pytest.approx(0.03 / 0.03)
+    assert verdict.constraints[index("output common mode")] == pytest.approx(30 / 30)
     assert verdict.constraints[index("phase margin")] == pytest.approx((65 - 70) / 65)
 
 
@@ -139,7 +143,7 @@ def test_only_the_listed_corners_and_biases_judge():
     verdict = judge(
         results(
             {
-                ("tt", "8u"): {"noise_uvrms": [500.0], "pair_ic": [1.0], "tail_margin_v": [0.0]},
+                ("tt", "8u"): {"pair_ic": [1.0]},
                 ("tt", "12u"): {"crossover_mhz": [10.0], "settle_ns": [30.0, 30.0]},
                 ("ss_hot_low", "12u"): {"pair_ic": [1.0]},
                 ("ff_hot_high", "8u"): {"idd_ma": [5.0]},
@@ -190,6 +194,13 @@ def test_largest_of_two_settling_times(settle):
     assert verdict.worst["settling"].value == 18.6
 
 
+@pytest.mark.parametrize("levels", [[31.0] + [2.0] * 8, [2.0] * 8 + [31.0]])
+def test_largest_common_mode_error_of_the_nine_levels(levels):
+    verdict = judge(results({("ff_hot_low", "8u"): {"vocm_error_mv": levels}}), CORNERS)
+    assert not verdict.feasible
+    assert verdict.worst["output common mode"].value == 31.0
+
+
 def infeasible_without_zero(verdict):
     assert not verdict.feasible
     assert verdict.objective >= PENALTY
@@ -219,7 +230,8 @@ def test_run_error_makes_the_trial_infeasible():
     verdict = judge(results({("ff_cold_high", "8u"): failed, ("ff_cold_high", "12u"): failed}), CORNERS)
     infeasible_without_zero(verdict)
     assert verdict.constraints[index("current")] == VIOLATED
-    assert verdict.constraints[index("noise")] <= 0
+    assert verdict.constraints[index("noise")] == VIOLATED
+    assert verdict.constraints[index("inversion")] <= 0
     assert verdict.worst["current"].value is None
     assert verdict.failed == (("ff_cold_high", "8u"), ("ff_cold_high", "12u"))
     assert any(reason == "ff_cold_high 8u: RunError: ngspice exited 1" for reason in verdict.reasons)
@@ -263,6 +275,6 @@ def test_table_names_only_known_corners_and_figures():
         assert figures.places(constraint, CORNERS)
     assert figures.places(CONSTRAINTS[index("current")], CORNERS) == [("ff_hot_high", "12u"), ("ff_cold_high", "12u")]
     assert CONSTRAINTS[index("gain")].rule == "lowest gain_db >= max(73, 20 log10(1/(0.001 beta)))"
-    assert CONSTRAINTS[index("output common mode")].rule == "|vocm_v - 0.55| <= 0.03"
+    assert CONSTRAINTS[index("output common mode")].rule == "largest vocm_error_mv <= 30"
     with pytest.raises(ValueError, match="not study corners"):
-        figures.places(CONSTRAINTS[index("noise")], CORNERS[:3])
+        figures.places(CONSTRAINTS[index("inversion")], CORNERS[:2])

@@ -17,7 +17,7 @@ from . import corners, deck, space
 from .choose import read_sizing
 from .figures import GarbledOutput, collapse, parse
 
-COLUMNS = ("gain_db", "crossover_mhz", "pm_deg", "settle_ns", "idd_ma", "noise_uvrms", "pair_margin_v", "tail_margin_v", "vocm_v")
+COLUMNS = ("gain_db", "crossover_mhz", "pm_deg", "settle_ns", "idd_ma", "noise_uvrms", "pair_margin_v", "tail_margin_v", "vocm_error_mv", "alpha", "delta")
 
 
 def ranked(study, count):

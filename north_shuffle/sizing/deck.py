@@ -1,6 +1,7 @@
 """Decks of one trial at one corner, and their ngspice runs"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -11,6 +12,8 @@ IBIAS = ("8u", "12u")
 SETTLE_IBIAS = "8u"
 PORTS = "INP INN OUTP OUTN VCMI VCM IBIAS VDD VSS"
 MARKER = "* study measures"
+DEVICES_START = "* op-amp devices"
+DEVICES_END = "* end of op-amp devices"
 
 # ngspice settings of signoff's own runs
 SPICEINIT = """set num_threads=1
@@ -46,23 +49,30 @@ def wrapper(topology, params):
 
 
 def measures(topology):
-    """Operating-point figures of the study: pair and tail margins, the pair's inversion coefficient"""
-    pair, tail = DEVICES[topology]
+    """The study's own operating-point figure: the pair's inversion coefficient"""
+    pair, _ = DEVICES[topology]
     x1 = f"@m.xop.xcore.x1a.msky130_fd_pr__{pair}_01v8_lvt"
-    xt = f"@m.xop.xcore.xt.msky130_fd_pr__{tail}_01v8_lvt"
 
     # EKV: gm / Id = 2 / (n Ut (1 + sqrt(1 + 4 IC))), with n = 1 + gmbs / gm
     return f"""{MARKER}
-let pair_margin_v = abs({x1}[vds]) - abs({x1}[vdsat])
-let tail_margin_v = abs({xt}[vds]) - abs({xt}[vdsat])
 let slope = 1 + {x1}[gmbs] / {x1}[gm]
 let ut = 8.617333e-5 * tkelvin
 let ratio = 2 * abs({x1}[id]) / ({x1}[gm] * slope * ut)
 let pair_ic = ((ratio - 1)^2 - 1) / 4
-echo "pair_margin_v = $&pair_margin_v"
-echo "tail_margin_v = $&tail_margin_v"
 echo "pair_ic = $&pair_ic"
 """
+
+
+def devices_of(body, topology):
+    """The bench's device figures on this candidate's pair and tail, which the bench names as PMOS"""
+    pair, tail = DEVICES[topology]
+    body = body.replace("xcore.x1a.msky130_fd_pr__pfet_01v8_lvt", f"xcore.x1a.msky130_fd_pr__{pair}_01v8_lvt")
+    return body.replace("xcore.xt.msky130_fd_pr__pfet_01v8_lvt", f"xcore.xt.msky130_fd_pr__{tail}_01v8_lvt")
+
+
+def without_devices(body):
+    """The bench without its figures of the op-amp's inner devices, for a stand-in that has none"""
+    return re.sub(rf"^{re.escape(DEVICES_START)}$.*?^{re.escape(DEVICES_END)}$\n", "", body, flags=re.M | re.S)
 
 
 def bench(name, root=ROOT):
@@ -81,12 +91,15 @@ def run(path):
         cwd=path.parent,
         stdin=subprocess.DEVNULL,
         stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
+        # apart from stdout: ngspice's notes on stderr, merged into one pipe, land inside
+        # the block-buffered figure lines
+        stderr=subprocess.PIPE,
         text=True,
         env={**os.environ, "OMP_NUM_THREADS": "1"},
     )
     if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode} on {path}")
+        last = result.stderr.strip().splitlines()[-1:] or ["nothing on stderr"]
+        raise RunError(f"ngspice exited with {result.returncode} on {path}: {last[0]}")
     if not result.stdout.strip():
         raise RunError(f"ngspice wrote nothing on {path}")
     return result.stdout
@@ -101,7 +114,7 @@ def run_corner(folder, topology, params, corner, ibias=IBIAS, root=ROOT):
     if not pdk_root:
         raise RunError("PDK_ROOT is not set")
     netlist = candidates(root) + wrapper(topology, params)
-    hold = bench("opamp.sp", root).replace(MARKER, measures(topology))
+    hold = devices_of(bench("opamp.sp", root), topology).replace(MARKER, measures(topology))
     settle = bench("opsettle.sp", root)
 
     outputs = {}

@@ -28,6 +28,9 @@ FIGURES = (
     Figure("pm_deg", "deg"),
     Figure("settle_ns", "ns", 2, "largest", ("8u",)),
     Figure("noise_uvrms", "uVrms"),
+    Figure("vocm_error_mv", "mV", 9, "largest"),
+    Figure("alpha", ""),
+    Figure("delta", ""),
     Figure("pair_margin_v", "V"),
     Figure("tail_margin_v", "V"),
     Figure("pair_ic", ""),
@@ -46,13 +49,10 @@ class Constraint:
     biases: tuple[str, ...]
     corners: tuple[str, ...] = ()
     vdd: float | None = None
-    centre: float | None = None
     error: float | None = None
 
     @property
     def rule(self):
-        if self.centre is not None:
-            return f"|{self.figure} - {self.centre:g}| {self.sense} {self.limit:g}"
         pick = BY_NAME[self.figure].pick
         figure = self.figure if pick == "once" else f"{pick} {self.figure}"
         if self.error is not None:
@@ -88,11 +88,11 @@ CONSTRAINTS = (
     Constraint("phase margin", "pm_deg", ">=", 65.0, ("8u", "12u")),
     Constraint("settling", "settle_ns", "<=", 18.5, ("8u",)),
     Constraint("current", "idd_ma", "<=", 1.0, ("12u",), vdd=1.5),
-    Constraint("noise", "noise_uvrms", "<=", 142.0, ("8u", "12u"), ("ff_hot_high",)),
-    Constraint("pair margin", "pair_margin_v", ">=", 0.1, ("8u", "12u"), ("ss_hot_low", "ff_hot_high", "ff_hot_low")),
-    Constraint("tail margin", "tail_margin_v", ">=", 0.1, ("8u", "12u"), ("ss_cold_low",)),
+    Constraint("noise", "noise_uvrms", "<=", 142.0, ("8u", "12u")),
+    Constraint("pair margin", "pair_margin_v", ">=", 0.1, ("8u", "12u")),
+    Constraint("tail margin", "tail_margin_v", ">=", 0.1, ("8u", "12u")),
     Constraint("inversion", "pair_ic", ">=", 3.0, ("8u",), ("ss_hot_low",)),
-    Constraint("output common mode", "vocm_v", "<=", 0.03, ("8u", "12u"), centre=0.55),
+    Constraint("output common mode", "vocm_error_mv", "<=", 30.0, ("8u", "12u")),
 )
 OBJECTIVE = Objective("idd_ma", ("12u",), 1.5)
 
@@ -200,8 +200,6 @@ def limit_of(constraint, figures):
 
 def violation_of(constraint, value, limit):
     """Limit violation in the figure's unit over the limit; at most zero where met"""
-    if constraint.centre is not None:
-        value = abs(value - constraint.centre)
     miss = limit - value if constraint.sense == ">=" else value - limit
     violation = miss / abs(limit)
     return 0.0 if abs(violation) < ROUNDING else violation

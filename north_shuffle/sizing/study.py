@@ -199,8 +199,6 @@ def trial_block(title, trial, verdict):
         unit = BY_NAME[constraint.figure].unit
         figure = f"{constraint.figure} {worst.value:.4g} {unit}".strip()
         limit = f"{constraint.sense} {worst.limit:.4g}"
-        if constraint.centre is not None:
-            limit = f"{constraint.centre:g} +- {worst.limit:g}"
         lines.append(f"  {constraint.name:<20} {figure:<28} {limit:<13} {where:<18} {worst.violation:+.4f}")
     lines += [f"  reason: {reason}" for reason in verdict.reasons]
     return lines

@@ -26,7 +26,9 @@ COLUMNS = (
     ("pair V", "pair_margin_v", "12u", min, "{:.3f}"),
     ("tail V", "tail_margin_v", "12u", min, "{:.3f}"),
     ("IC 8u", "pair_ic", "8u", min, "{:.1f}"),
-    ("VOCM", "vocm_v", "12u", min, "{:.3f}"),
+    ("VOCM mV", "vocm_error_mv", "12u", max, "{:.1f}"),
+    ("alpha 12u", "alpha", "12u", max, "{:.2f}"),
+    ("delta 8u", "delta", "8u", min, "{:.2f}"),
 )
 
 

@@ -1,0 +1,116 @@
+"""The chosen sizing at every study corner: alpha, delta and the op-amp's figures, and sampled noise by unit size
+
+    python -m north_shuffle.sizing.chosen [--jobs 6] --out FILE
+    python -m north_shuffle.sizing.chosen --units 2 3 4 6 [--jobs 6] --out FILE
+
+The first form runs both benches at the six study corners and both biases and prints one line a
+corner and bias. The second runs the hold bench at 12 uA with units of that many 175 fF sub-units.
+"""
+
+import argparse
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import corners, deck
+from .choose import read_sizing
+from .figures import GarbledOutput, collapse, parse
+
+COLUMNS = (
+    ("gain dB", "gain_db", "{:.1f}"),
+    ("fc MHz", "crossover_mhz", "{:.1f}"),
+    ("PM deg", "pm_deg", "{:.1f}"),
+    ("settle ns", "settle_ns", "{:.1f}"),
+    ("mA", "idd_ma", "{:.3f}"),
+    ("beta", "beta", "{:.4f}"),
+    ("Cin fF", "cin_ff", "{:.0f}"),
+    ("noise uV", "noise_uvrms", "{:.1f}"),
+    ("alpha", "alpha", "{:.2f}"),
+    ("delta", "delta", "{:.3f}"),
+    ("pair V", "pair_margin_v", "{:.3f}"),
+    ("tail V", "tail_margin_v", "{:.3f}"),
+    ("VOCM mV", "vocm_error_mv", "{:.1f}"),
+)
+
+# figures of the hold bench that the study does not judge
+EXTRA = ("cu_ff", "gm1_ms", "cc_ff", "sampled_noise_uvrms", "opamp_noise_uvrms", "switch_noise_uvrms")
+UNIT_COLUMNS = ("cu_ff", "cin_ff", "beta", "sampled_noise_uvrms")
+
+
+def cell(value, form):
+    return f"{form.format(value):>9}" if value is not None else f"{'':>9}"
+
+
+def corner_lines(folder, topology, params, corner):
+    try:
+        outputs = deck.run_corner(folder / corner.name, topology, params, corner)
+    except deck.RunError as error:
+        return [f"{corner.name:<13} ngspice failed: {error}"]
+    lines = []
+    for ibias, text in outputs.items():
+        try:
+            parsed = parse(text)
+            figures = collapse(parsed, ibias)
+            extra = parse(text, dict.fromkeys(EXTRA))
+        except GarbledOutput as error:
+            lines.append(f"{corner.name:<13} {ibias:>4}  no figures: {error}")
+            continue
+        figures.update({name: values[0] for name, values in extra.items()})
+        cells = [cell(figures.get(name), form) for _, name, form in COLUMNS]
+        cells += [cell(figures.get(name), "{:.4g}") for name in EXTRA]
+        lines.append(f"{corner.name:<13} {ibias:>4}  " + " ".join(cells))
+    return lines
+
+
+def unit_line(folder, topology, params, corner, count):
+    folder = folder / f"{corner.name}_x{count}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(deck.SPICEINIT)
+    netlist = deck.candidates() + deck.wrapper(topology, params)
+    body = deck.devices_of(deck.bench("opamp.sp"), topology)
+    if ".param nsub=4 " not in body:
+        raise deck.RunError("the hold bench has no .param nsub=4 to change")
+    body = body.replace(".param nsub=4 ", f".param nsub={count} ", 1)
+    path = folder / "hold_12u.sp"
+    deck.write_deck(path, corner, "12u", netlist, body, os.environ.get("PDK_ROOT", ""))
+    try:
+        found = parse(deck.run(path), dict.fromkeys(UNIT_COLUMNS))
+        values = [found[name][0] for name in UNIT_COLUMNS]
+    except (deck.RunError, GarbledOutput, KeyError) as error:
+        return f"{count:>5}  {corner.name:<13} no figures: {error}"
+    return f"{count:>5}  {corner.name:<13} " + " ".join(f"{value:>9.4g}" for value in values)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--units", type=int, nargs="+", help="sub-units a unit, for the sampled noise")
+    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--work", default="build/sizing/chosen")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    if not os.environ.get("PDK_ROOT"):
+        parser.error("PDK_ROOT is not set")
+    work = Path(args.work)
+    topology, params = read_sizing()
+
+    if args.units:
+        places = [(corner, count) for count in args.units for corner in corners.STUDY]
+        header = f"{'subs':>5}  {'corner':<13} " + " ".join(f"{name[:9]:>9}" for name in UNIT_COLUMNS)
+        with ThreadPoolExecutor(args.jobs) as pool:
+            lines = list(pool.map(lambda place: unit_line(work / "units", topology, params, *place), places))
+        title = "the hold bench at 12 uA with units of that many 175 fF sub-units"
+    else:
+        header = f"{'corner':<13} {'bias':>4}  " + " ".join(f"{label[:9]:>9}" for label, _, _ in COLUMNS)
+        header += " " + " ".join(f"{name[:9]:>9}" for name in EXTRA)
+        with ThreadPoolExecutor(args.jobs) as pool:
+            runs = pool.map(lambda corner: corner_lines(work / "corners", topology, params, corner), corners.STUDY)
+            lines = [line for part in runs for line in part]
+        title = "both benches at the study corners, one line a corner and bias; settling at 8 uA only"
+
+    text = [f"# generated by python -m north_shuffle.sizing.chosen; {title}", header] + lines
+    Path(args.out).write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+
+
+if __name__ == "__main__":
+    main()

@@ -2,7 +2,7 @@
 
 A Python library of analog layout primitives for sky130A at reduced supply (1.1 to 1.5 V, -40 to 125 C), and with it a fully differential 3-bit MDAC stage for a pipelined ADC whose capacitor mismatch is calibrated in the background by shuffling four unit capacitors per side. The plan and the specification are in the architecture document the project started from; `doc/` holds our design notes, the datasheets and our table of the design review.
 
-Three cells are built and a fourth is sized. `bootstrap` is the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). `comparator` is the outer flash comparator, with a capacitive threshold of +375 mV, and `comparator_225` and `comparator_75` are its variants (`doc/comparator.rst`). `capdac` is one side's array of the four unit capacitors in common centroid with a ring of dummies, whose extracted weights our Delta check reads into the calibration model (`doc/capdac.rst`). Their DRC, LVS and extraction pass in the sign-off run, and so do the guard rings of the cells with MOS devices in our own check. The op-amp, `opamp`, has four candidate schematics and a multi-corner sizing study on Optuna; its layout is not drawn yet, so signoff holds its rows on the schematic (`doc/opamp_study.rst`). The calibration model is written too: Table 1 of the calibration paper, its equations (2) to (6) and the estimator study (`doc/calibration.rst`). Everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
+Three cells are built and a fourth is sized. `bootstrap` is the bootstrapped NMOS switch that every mid-rail switch of the stage uses (`doc/design.rst`). `comparator` is the outer flash comparator, with a capacitive threshold of +375 mV, and `comparator_225` and `comparator_75` are its variants (`doc/comparator.rst`). `capdac` is one side's array of the four unit capacitors in common centroid with a ring of dummies, whose extracted weights our Delta check reads into the calibration model (`doc/capdac.rst`). Their DRC, LVS and extraction pass in the sign-off run, and so do the guard rings of the cells with MOS devices in our own check. The op-amp, `opamp`, has four candidate schematics and a multi-corner sizing study on Optuna; its layout is not drawn yet, so signoff holds its rows on the schematic (`doc/opamp_study.rst`). The calibration model is written too: Table 1 of the calibration paper, its equations (2) to (6) and the estimator study (`doc/calibration.rst`). The stage budget of 700 fF units, DAC levels at phi2's rise and the op-amp's noise and headroom rows is in `doc/stage_budget.rst`, with the noise budget as code (`python -m north_shuffle.model.budget`). Everything else of the stage is a row in `signoff/pending`, so the verdict is `SIGNOFF OPEN` and nothing is signed off yet.
 
 ## Commands
 
@@ -50,7 +50,7 @@ python -m north_shuffle.sizing.study --storage postgresql://USER@HOST/opamp_stud
 python -m north_shuffle.sizing.study --storage postgresql://USER@HOST/opamp_study --seed 2 --jobs 6   # on a second machine
 ```
 
-PostgreSQL needs the `psycopg2` package in the venv, which we do not install by default. `make sizing` runs the four-candidate study. The third attempt, whose trial the schematic uses, ran `--topology fc --enqueue north_shuffle/sizing/start_fc.json` with seed 1 and six jobs, and a second worker with seed 2 and two jobs on the same storage. `python -m north_shuffle.sizing.choose` writes the chosen sizing to `netlist/opamp_sizing.spice`, `python -m north_shuffle.sizing.crossings` runs the best trials at the crossings and the W/2 variant, and `python -m north_shuffle.sizing.plots` draws the Bode plot and the step in `doc/opamp/`.
+PostgreSQL needs the `psycopg2` package in the venv, which we do not install by default. `make sizing` runs the four-candidate study. The third attempt, whose trial the schematic uses, ran `--topology fc --enqueue north_shuffle/sizing/start_fc.json` with seed 1 and six jobs, and a second worker with seed 2 and two jobs on the same storage. `python -m north_shuffle.sizing.choose` writes the chosen sizing to `netlist/opamp_sizing.spice`, `python -m north_shuffle.sizing.crossings` runs the best trials at the crossings and the W/2 variant, `python -m north_shuffle.sizing.chosen` runs the chosen sizing at the study corners (its rows' figures, alpha and delta, or with `--units` the sampled noise by unit size), and `python -m north_shuffle.sizing.plots` draws the Bode plot and the step in `doc/opamp/`.
 
 ## Layout of the repository
 
@@ -58,7 +58,7 @@ PostgreSQL needs the `psycopg2` package in the venv, which we do not install by 
 | --- | --- |
 | `north_shuffle/layout/` | rule table, fingered MOS devices, interdigitated pairs and mirrors, MIM unit, unit arrays and common-centroid arrays with dummies, guard rings and the isolated p-well |
 | `north_shuffle/checks/` | the guard-ring check and the Delta check |
-| `north_shuffle/model/` | Table 1, equations (2) to (6), the estimator and its study, and the reader of capacitor weights from an extracted netlist |
+| `north_shuffle/model/` | Table 1, equations (2) to (6), the estimator and its study, the reader of capacitor weights from an extracted netlist, and the stage's noise budget |
 | `cells/` | one generator for each cell; `make` writes `build/gds/CELL.gds` |
 | `netlist/` | SPICE schematics, written apart from the layout |
 | `benches/` | ngspice decks that signoff runs |
