@@ -178,9 +178,9 @@ let switch_uvrms = sqrt(switch_v2) * 1e6
 echo "opamp_noise_uvrms = $&opamp_uvrms"
 echo "switch_noise_uvrms = $&switch_uvrms"
 
+* op-amp devices
 * alpha and delta of the plan's noise budget: hold noise alpha 2kT / (16 beta Cc),
 * crossover delta beta gm1 / (2 pi Cc)
-* op-amp devices
 let alpha = opamp_v2 * 16 * $betav * $cc * 1e-15 / (2 * 1.380649e-23 * $tk)
 let delta = 2 * pi * $fc * $cc * 1e-15 / ($betav * $gm1 * 1e-3)
 echo "alpha = $&alpha"

@@ -69,8 +69,11 @@ placement without a shared edge finds none with fewer such touches. C1 and C2
 (centre and corners) and C3 and C4 (edges) have the same sum of squared
 distances from the centre, 10 pitches squared each, so neither a linear nor a
 radial gradient moves a Delta. A gradient that rises along one diagonal and
-falls along the other would still move C1 against C2. ``tests/test_centroid.py``
-holds all of this but that last gradient.
+falls along the other would still move C1 against C2, by four place products
+each way, and no 4 x 4 common centroid without shared edges cancels it, since a
+mirrored pair carries the same product twice. ``tests/test_centroid.py`` holds
+all of this, and that last gradient as a strict expected failure, a listed
+miss.
 
 .. list-table:: Array
    :header-rows: 1
@@ -148,11 +151,13 @@ couplings. It is the signoff bench ``delta``, a command on the extracted
 Results
 -------
 
-The figures below are from the extraction of the working tree on top of commit
-0039cf8, which is not committed yet: ``signoff run signoff/mdac.toml --only
-drc,lvs,pex`` and ``signoff extract`` in a scratch copy of the project, and the
-Delta check on the extracted netlist. No clean-clone CI run of this array has
-been made. DRC, LVS (17 devices and 6 ports) and extraction pass. The cell is
+The figures below are from the extraction of the array in a scratch copy of
+the project before commit 52fb731 (``signoff run signoff/mdac.toml --only
+drc,lvs,pex``, ``signoff extract`` and the Delta check on the extracted
+netlist). The clean-clone CI run of commit 52fb731 (two cores, empty HOME)
+signed off the same array with the same figures: Delta 0.000396 %, unequal
+coupling 0.0029 fF, area 7,139.4 um2, and both faults caught. DRC, LVS (17
+devices and 6 ports) and extraction pass. The cell is
 81.7 x 87.4 um (7,139 um2 in LVS) with 843 fF of extracted wiring.
 
 .. list-table:: Extracted weights of ``capdac``
@@ -229,8 +234,9 @@ Faults
 
 Both faults of R7 are planted in every sign-off run, each a patch in
 ``tests/faults/`` whose first lines say it is a deliberate test bug. We ran
-``signoff run signoff/mdac.toml --only faults`` on the same working tree in a
-scratch copy, and all four planted faults were caught.
+``signoff run signoff/mdac.toml --only faults`` on the same scratch copy, and
+all four planted faults were caught, as they were in the CI run of commit
+52fb731.
 
 - ``c1_layout`` draws C1's four sub-units 9.64 um a side in the layout only
   (10 % more area). LVS refuses the match: XC1A, with its three parallel
@@ -272,9 +278,6 @@ plus extracted coupling, as the plan defines it, and name the artefact here.
 What is not covered
 -------------------
 
-- The figures above come from a scratch copy of the working tree, not from a
-  clean-clone CI run, and the whole sign-off (``make signoff``) was not run on
-  this array.
 - Mismatch: the kit's continuous model carries a MIM mismatch term, and no
   Monte Carlo of the weights was run. The Delta row judges the nominal
   extraction only.

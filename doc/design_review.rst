@@ -281,7 +281,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
      - ``capdac`` at four 175 fF sub-units a unit; both op-amp benches with
        those units and the DAC levels at 0.5 ns; the noise table by unit size
        and alpha and delta of the committed sizing at every corner
-       (``doc/stage_budget.rst``, on the working tree of issue 14): alpha 3.30
+       (``doc/stage_budget.rst``, the CI run of commit 52fb731): alpha 3.30
        at ff_hot_high and 12 uA over delta 0.605 at ss_hot_low and 8 uA is
        5.45. The rows ``opamp_noise``, ``opamp_pair_margin``,
        ``opamp_tail_margin`` and ``opamp_vocm`` are judged on the schematic in
@@ -346,7 +346,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        towards VDD.
      - The op-amp's settling bench on the new phases and the ``opamp_vocm``
        row at every level and corner (19.0 mV at the most on the committed
-       sizing, on the working tree of issue 14). The comparator's bench clock
+       sizing, CI run of commit 52fb731). The comparator's bench clock
        in the stage's phases comes with the comparator repairs, build step 8.
 
 Cases from the second review

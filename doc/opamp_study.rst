@@ -302,7 +302,8 @@ the trial of least summed violation (no trial is feasible), into
 ``netlist/opamp_sizing.spice``, a generated file that the schematic includes
 and that the layout generator will read (``choose.read_sizing``). Its figures
 are those attempt 3 stored for the trial, the first table above, except where
-a line names the CI run. It meets the phase margin (69.1 degrees at the
+a line names the CI run, all on the benches of 350 fF units with the DAC levels
+at 3 ns; its figures on the benches of issue 14 are in ``doc/stage_budget.rst``. It meets the phase margin (69.1 degrees at the
 least), the current (0.905 mA at ff_hot_high, 12 uA), the output common mode,
 the margins of R1 and R15 (pair Vsd - Vdsat at least 0.117 V at the hot
 corners, tail 0.103 V at ss_cold_low) and the inversion coefficient (3.5 at

@@ -63,7 +63,7 @@ op-amp study's notes, "Benches"), with these values:
        sized for 350 fF units; the slice will size its own
 
 Both figures from extraction come from our extraction of the 700 fF
-``capdac`` on the working tree of this issue, on top of commit 0039cf8.
+``capdac`` before commit 52fb731, whose CI run extracted the same array.
 
 The settling bench follows the plan's clock: phi1 falls at 20.5 ns with phi1e
 0.5 ns before it, phi2 rises at 24.3 ns after the 3.8 ns gap and falls at
@@ -232,7 +232,7 @@ The first study's sizing on the new benches
 
 ``python -m north_shuffle.sizing.chosen`` runs the committed sizing (the first
 study's attempt 3, trial 140) on both benches at the six study corners
-(``doc/opamp/chosen_corners.txt``, on the working tree of this issue). Its
+(``doc/opamp/chosen_corners.txt``, run on the benches of commit 52fb731). Its
 alpha and delta:
 
 .. list-table::
@@ -295,9 +295,9 @@ units, and its delta inside their 0.60 to 0.73. With a MIM Cc this ratio puts
 the floor at 3.06 mS at Cin 0.192 pF, where the sizing has 0.907 mS at
 ss_hot_low, which is why it reaches 37.6 MHz and a noise sum of 172.5 uVrms.
 
-The rows of the sizing on the new benches, from ``signoff sim
-signoff/mdac.toml opamp`` and ``opsettle`` at the five locked corners on the
-working tree of this issue:
+The rows of the sizing on the new benches at the five locked corners, from
+the clean-clone CI run of commit 52fb731 (the same figures as our ``signoff
+sim signoff/mdac.toml opamp`` and ``opsettle`` runs before it):
 
 .. list-table::
    :header-rows: 1
@@ -369,3 +369,13 @@ capacitors, that the common-mode error is zero at all nine levels, that the
 op-amp's and the switches' noise add to the hold noise, and the settling
 with 0.5 ns DAC levels against ln(step / band) time constants, with the
 switches at 1 ohm so that the stand-in's pole alone sets them.
+
+CI time
+-------
+
+The clean-clone run of commit 52fb731 (``taskset -c 0,1 bash .ci/run``, empty
+HOME, two cores) took 20 min 51 s. Its pytest run took 70 s, and signoff
+reported 10 s for DRC, 19 s for LVS, 19 s for extraction, 1,135 s for the spec
+rows and 11 s for the faults. ``signoff sim signoff/mdac.toml opamp --corner
+tt`` (both biases) took 5.9 s on one core here, against 4.3 s before this
+issue's second noise run and new figures.

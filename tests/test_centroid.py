@@ -319,3 +319,13 @@ def test_four_sub_units_put_each_unit_once_in_every_row_and_column():
     for index in range(4):
         assert sorted(found[(index, column)] for column in range(4)) == list(UNITS)
         assert sorted(found[(row, index)] for row in range(4)) == list(UNITS)
+
+
+@pytest.mark.xfail(strict=True, reason="a listed miss: a gradient rising along one diagonal and falling along the "
+                   "other moves C1 by -4 and C2 by +4 place products; mirrored pairs carry equal products, and "
+                   "no 4 x 4 common centroid without shared edges cancels them")
+def test_four_sub_units_cancel_a_saddle_gradient():
+    found = arrange(UNITS, 4)
+    saddle = {unit: sum((row - 1.5) * (column - 1.5) for (row, column), name in found.items() if name == unit)
+              for unit in UNITS}
+    assert saddle == dict.fromkeys(UNITS, 0.0)

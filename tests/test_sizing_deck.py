@@ -47,3 +47,23 @@ def test_run_without_the_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(deck.RunError, match="PDK_ROOT"):
         deck.run_corner(tmp_path, "fc", {}, corners.by_name("tt"))
+
+
+def test_device_figures_follow_the_candidates_pair():
+    body = deck.bench("opamp.sp")
+    assert "xcore.x1a.msky130_fd_pr__pfet_01v8_lvt" in body
+    nmos = deck.devices_of(body, "nf")
+    assert "xcore.x1a.msky130_fd_pr__pfet_01v8_lvt" not in nmos
+    assert "xcore.x1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in nmos
+    assert "xcore.xt.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in nmos
+    assert deck.devices_of(body, "fc") == body
+
+
+def test_a_stand_in_loses_every_device_figure():
+    body = deck.bench("opamp.sp")
+    assert body.count(deck.DEVICES_START) == body.count(deck.DEVICES_END) == 2
+    bare = deck.without_devices(body)
+    assert "@m.xop" not in bare and "@c.xop" not in bare
+    assert deck.DEVICES_START not in bare.splitlines() and "alpha" not in bare
+    assert "noise_uvrms" in bare and "pair_margin_v" not in bare
+
