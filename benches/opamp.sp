@@ -1,7 +1,7 @@
 * op-amp in the stage's hold phase: supply current, DC gain over the swing, loop gain, noise, margins
 * Units of nsub cap_mim_m3_1 sub-units, so that they follow the capacitor corner. cpar and cslice are
 * the extracted capdac's summing-node and bottom-plate parasitics plus our estimates for the switches
-* and wiring (doc/opamp_study.rst, "Benches").
+* and wiring (doc/stage_budget.rst, "The benches").
 .param nsub=4 side=9.19 cpar=75f cslice=0.21p cnext=0.5p ron=340 vcm=0.55 gservo=1
 .csparam cpar=75f
 
@@ -170,13 +170,14 @@ reset
 noise v(outp, outn) vdacp dec 20 1e4 1e10
 let opamp_v2 = onoise_total^2 / 16
 let opamp_uvrms = sqrt(opamp_v2) * 1e6
-let switch_v2 = $holdv2 - opamp_v2
-if switch_v2 lt 0
-  let switch_v2 = 0
-end
-let switch_uvrms = sqrt(switch_v2) * 1e6
 echo "opamp_noise_uvrms = $&opamp_uvrms"
-echo "switch_noise_uvrms = $&switch_uvrms"
+* ngspice takes the root of a negative number as zero, so a part above the whole is said in words
+if opamp_v2 gt $holdv2
+  echo "switch_noise_uvrms = none, the op-amp's part exceeds the hold noise"
+else
+  let switch_uvrms = sqrt($holdv2 - opamp_v2) * 1e6
+  echo "switch_noise_uvrms = $&switch_uvrms"
+end
 
 * op-amp devices
 * alpha and delta of the plan's noise budget: hold noise alpha 2kT / (16 beta Cc),

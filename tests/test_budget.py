@@ -8,6 +8,7 @@ from north_shuffle.model.budget import (
     CROSSOVER,
     NOISE,
     BudgetError,
+    Judging,
     budget,
     compensation_ratio,
     gm_floor,
@@ -184,3 +185,8 @@ def test_command_line(capsys):
         with pytest.raises(SystemExit) as stopped:
             main(garbled)
         assert stopped.value.code == 2
+
+
+def test_unknown_capacitor_corner_is_refused():
+    with pytest.raises(ModelError, match="no corner 'typical'"):
+        unit_at(700 * FF, Judging("tt", "typical", 27.0))

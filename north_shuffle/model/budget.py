@@ -81,13 +81,11 @@ def quantity(value, name, zero=False, low=None, high=None):
 
 def density_ratio(capacitors):
     """The kit's MIM density at a capacitor corner over its nominal density"""
-    check_corner(capacitors)
     return kit_parameters(capacitors)["sw_cap_mim_ca"] / kit_parameters("nom")["sw_cap_mim_ca"]
 
 
 def sub_unit_ratio(capacitors, side=SIDE):
     """A square sub-unit of side um at a capacitor corner over its nominal value, edge bias included"""
-    check_corner(capacitors)
     side = quantity(side, "sub-unit side")
 
     def value(corner):
@@ -95,11 +93,6 @@ def sub_unit_ratio(capacitors, side=SIDE):
         return parameters["sw_cap_mim_ca"] * (side + parameters["sw_cap_mim_dw"] * 1e6) ** 2
 
     return value(capacitors) / value("nom")
-
-
-def check_corner(capacitors):
-    if capacitors not in ("nom", "low", "high"):
-        raise BudgetError(f"no capacitor corner {capacitors!r}: the corners are nom, low and high")
 
 
 def unit_at(unit, judging):

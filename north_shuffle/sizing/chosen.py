@@ -64,15 +64,13 @@ def corner_lines(folder, topology, params, corner):
 
 def unit_line(folder, topology, params, corner, count):
     folder = folder / f"{corner.name}_x{count}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(deck.SPICEINIT)
-    netlist = deck.candidates() + deck.wrapper(topology, params)
-    body = deck.devices_of(deck.bench("opamp.sp"), topology)
+    pdk_root = deck.run_folder(folder)
+    body = deck.hold_bench(topology)
     if ".param nsub=4 " not in body:
         raise deck.RunError("the hold bench has no .param nsub=4 to change")
     body = body.replace(".param nsub=4 ", f".param nsub={count} ", 1)
     path = folder / "hold_12u.sp"
-    deck.write_deck(path, corner, "12u", netlist, body, os.environ.get("PDK_ROOT", ""))
+    deck.write_deck(path, corner, "12u", deck.candidates() + deck.wrapper(topology, params), body, pdk_root)
     try:
         found = parse(deck.run(path), dict.fromkeys(UNIT_COLUMNS))
         values = [found[name][0] for name in UNIT_COLUMNS]

@@ -105,16 +105,28 @@ def run(path):
     return result.stdout
 
 
-def run_corner(folder, topology, params, corner, ibias=IBIAS, root=ROOT):
-    """Writes and runs the hold deck at each IBIAS and the settling deck at 8 uA; {ibias: stdout}"""
+def hold_bench(topology, root=ROOT):
+    """The hold bench as the study runs it on a candidate: its device figures and the study's own"""
+    return devices_of(bench("opamp.sp", root), topology).replace(MARKER, measures(topology))
+
+
+def run_folder(folder):
+    """A run folder with signoff's ngspice settings; the kit's root"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RunError("PDK_ROOT is not set")
+    return pdk_root
+
+
+def run_corner(folder, topology, params, corner, ibias=IBIAS, root=ROOT):
+    """Writes and runs the hold deck at each IBIAS and the settling deck at 8 uA; {ibias: stdout}"""
+    folder = Path(folder)
+    pdk_root = run_folder(folder)
     netlist = candidates(root) + wrapper(topology, params)
-    hold = devices_of(bench("opamp.sp", root), topology).replace(MARKER, measures(topology))
+    hold = hold_bench(topology, root)
     settle = bench("opsettle.sp", root)
 
     outputs = {}
