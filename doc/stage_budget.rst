@@ -29,7 +29,7 @@ Both op-amp benches (``benches/opamp.sp``, ``benches/opsettle.sp``) draw each
 unit as ``nsub`` = 4 cap_mim_m3_1 sub-units of 9.19 um, as ``capdac`` draws
 them, so that the units follow the capacitor corner: 697.9 fF at typical,
 794.1 fF with high capacitors and 608.5 fF with low ones, as the hold bench
-prints them (``cu_ff``). The rest of the hold-phase network is as before (the
+prints them (``cu_ff``, in the CI run of commit 52fb731). The rest of the hold-phase network is as before (the
 op-amp study's notes, "Benches"), with these values:
 
 .. list-table::
@@ -343,10 +343,13 @@ sim signoff/mdac.toml opamp`` and ``opsettle`` runs before it):
      - 0.905 mA, met
      - ff_hot_high, 12 uA
 
-With the DAC levels at 0.5 ns the first sequence (-0.38 then +0.38 V) settles
+With the DAC levels at 0.5 ns (our ``signoff sim signoff/mdac.toml opsettle``
+on the benches of commit 52fb731, whose CI run printed the same 13.6 to
+24.5 ns) the first sequence (-0.38 then +0.38 V) settles
 in 14.3 ns at tt, 15.1 ns at ss_cold_low, 21.4 ns at ss_hot_low, 16.6 ns at
-ff_hot_high and 13.6 ns at ff_cold_high, where it settled within phi2 at no
-corner with the levels at 3 ns. The second (+0.60 then -0.60 V) settles at no
+ff_hot_high and 13.6 ns at ff_cold_high. On the study's benches (350 fF units,
+the levels at 3 ns) it settled within phi2 at no corner (CI run of commit
+552879b); we did not run the 700 fF benches with the levels at 3 ns. The second (+0.60 then -0.60 V) settles at no
 corner: its residues end at -0.026 and -0.268 V at tt for 0.600 and -0.600 V,
 since the first stage slews its output at its load current into Cc. The phase
 margin, met on 350 fF units, is now missed at ff_cold_high and 8 uA, where the
