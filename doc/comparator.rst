@@ -7,9 +7,9 @@ Design
 Each of the six flash comparators samples the differential input on small
 capacitors and gets its threshold as a capacitor ratio (architecture plan, rule
 3; design review, R5). The cell ``comparator`` has the outer threshold of
-+375 mV, where the offset is largest; ``comparator_225`` and ``comparator_75``
-are the same circuit with other ratios, and the negative thresholds reuse them
-with inputs and outputs exchanged. The schematics are
++375 mV; ``comparator_225`` and ``comparator_75`` are the same circuit with
+other ratios, and the negative thresholds reuse them with inputs and outputs
+exchanged. The schematics are
 ``netlist/comparator.spice`` and its two variants, which differ from it only in
 the capacitor counts (a test holds them to that); the generator of all three is
 ``cells/comparator.py``.
@@ -21,7 +21,8 @@ and the top plates are held at VDD by PMOS switches. The top plates are released
 when PHI1E falls, which is the sampling instant. In PHI2 the P side's group A
 goes to VREFP and group B to VREFN, and the N side's the other way round, so the
 latch sees the sampled input minus (2 A / 16 - 1) (VREFP - VREFN). With A = 13,
-11 and 9 that is 375, 225 and 75 mV. The references' common mode equals VCM, so
+11 and 9 that is 375, 225 and 75 mV. The offset is larger in
+``comparator_75``. The references' common mode equals VCM, so
 the latch inputs sit at VDD whatever the ratio, and an input common mode 10 mV
 off VCM moves both top plates together.
 
@@ -32,9 +33,11 @@ tail. A double tail stacks two devices in each stage, which suits 1.1 V at
 -40 C, where the two LVT thresholds add up to more than the supply.
 
 SR latch. LP or LN sets its own side's latch, QPB = not (LP or (QP and PHI1B)),
-and PHI1 clears both, so OUTP and OUTN are low while PHI1 is high and one of them
-goes high after the decision (design review, R4). DONE is QP or QN, the decided
-flag that enables a DAC level.
+and PHI1 clears both, so OUTP and OUTN are low while PHI1 is high (design
+review, R4). LP and LN rise together before the latch resolves, so at the fast
+corners both sides can set for inputs near the trip point, and OUTP and OUTN
+are then both high until PHI1. DONE is QP or QN, which can rise before the
+latch has resolved. Each bit of the flash is read from one output.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -51,7 +54,7 @@ flag that enables a DAC level.
        (``bootstrap``'s GATE)
    * - VREFP, VREFN
      - input
-     - 0.85 and 0.25 V
+     - 0.85 and 0.25 V, through at most 25 ohm (the offset bench's source)
    * - PHI1, PHI1E, PHI2
      - input
      - clock phases; PHI1E falls first and sets the sampling instant
@@ -60,7 +63,8 @@ flag that enables a DAC level.
      - latch clock, from 0.8 ns after PHI2 rises until PHI2 falls
    * - OUTP, OUTN
      - output
-     - decision, both low in PHI1
+     - decision, both low in PHI1, both high near the trip point at the fast
+       corners
    * - DONE
      - output
      - OUTP or OUTN
@@ -273,6 +277,10 @@ The locked row (mean +- 3 sigma within +-40 mV) holds at every corner, at
 The decision row (at most 2.0 ns) holds at four corners, at ss_hot_low with
 26 ps to spare, and misses at ss_cold_low. The 75 mV comparator's row at ff_hot_high holds too: mean 7.3 mV, sigma
 6.9 mV, mean +- 3 sigma from -13.4 to 28.1 mV.
+
+These are OUTP's trip points, which the positive thresholds use. The negative
+thresholds use OUTN, which trips higher at the fast corners, and its offset is
+not measured here.
 
 Outside CI we ran ``signoff sim signoff/mdac.toml offset --samples 300`` once
 at each of the two corners the issue names:

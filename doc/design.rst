@@ -7,8 +7,10 @@ Bootstrapped switch (``bootstrap``)
 Every switch of the stage whose terminals sit near mid-rail is an NMOS whose
 gate is driven VDD above its source while it is on (the architecture plan,
 "Why the low supply shapes everything", rule 1). ``bootstrap`` is that switch
-with its own gate driver. It is sized for the hardest use in the stage, the
-feedback switch: 350 fF on its far side, on for 24 ns of a 50 ns period.
+with its own gate driver. It is sized for the feedback switch, 350 fF on its
+far side and on for 24 ns of a 50 ns period, and the figures below are for
+that use. With the flash's input switches on GATE the turn-on is slower and
+fails the 0.5 ns row at ss_hot_low.
 
 .. list-table:: Ports
    :header-rows: 1

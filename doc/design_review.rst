@@ -16,7 +16,7 @@ both faults of R7 (issue 9), and moved the stage to the budget of R19 to R24:
 700 fF units, the DAC levels at phi2's rise, the noise budget as code and the
 op-amp's noise and headroom rows (issue 14, ``doc/stage_budget.rst``). Build steps are those of the plan's present
 order. The comparator's offset
-bench covers R5 and R6, and its clear in phi1 and decided flag are the
+bench covers R5 and R6, and its clear in phi1 and its DONE output are the
 comparator's half of R4. R10 gets the CI time measured with each landing. Every
 other coverage cell reads "not yet written" and names the part that will bring
 the test, by issue or by step of the build order in the architecture plan, with
@@ -86,7 +86,7 @@ terminal, which the cascode alone does not satisfy (see the design notes).
        Settling is measured on two-conversion sequences (-0.38 to +0.38 V,
        +0.60 to -0.60 V) with a load that keeps its charge between samples.
      - Half written. The comparator (issue 4) clears OUTP and OUTN in PHI1 and
-       gives DONE once it has decided; the offset bench measures STROBE to
+       gives DONE once either output is set; the offset bench measures STROBE to
        DONE at 1 mV of overdrive (``offset.decision_ns``, missed at the ss
        corners, see the comparator's design notes). The stage bench, with
        build step 10, runs the two sequences at ss_cold_low and tt and probes
